@@ -1,0 +1,32 @@
+.subckt babt_bias vdd vss ibias pd pd_b vbn vbp vbpc
+
+xhd vddb pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=2 ad=5 as=5 pd=24 ps=24
+
+* REFERENCE
+* 10 uA diode at 0.25 uA/um, L 1
+xref ibias ibias vddb vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=10 as=10 pd=48 ps=48
+* 12 kohm with the line's capacitance filters the bench reference's noise above about 100 kHz
+xrf ibias vbp vss sky130_fd_pr__res_high_po w=1 l=36
+xcf vbp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* NFET BIAS
+* no cascodes in the chain from ibias to vbpc, so the bias cannot lock up at power-up
+xp2 vbn vbp vddb vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=10 as=10 pd=48 ps=48
+* weak inversion, matches the replica sink
+xn2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=25 as=25 pd=110 ps=110
+
+* CASCODE GATE
+* quarter width at L 4 puts vbpc about 0.25 V below vbp, enough for the reference's VSD(sat)
+xp3 vbpc vbpc vddb vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=21 ps=21
+xn3 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=25 as=25 pd=110 ps=110
+
+* POWER-DOWN
+xoffp vbp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffpc vbpc pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+cw1 vbp vss 50f
+cw2 vbn vss 50f
+cw3 vbpc vss 50f
+
+.ends
