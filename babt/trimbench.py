@@ -1,0 +1,257 @@
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+from babt.ngspice import NgspiceError, Session
+from babt.trim import CODES, VIN, TrimError, search
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "benches" / "trim.spice"
+
+BITS = 5
+CHANNEL = 3
+TRIM_TEMP = 25.0
+TRIM_SUPPLIES = {"vdd": 1.8, "vccd": 1.8, "vddio": 3.3}
+RAIL_MARGIN = 0.05  # volts
+REPEAT_TOLERANCE = 1e-6  # volts, same code read twice
+SUPPLY_TOLERANCE = 1e-6  # volts
+
+PAD = "v(pad)"
+SUPPLY_NODES = {"vdd": "v(vdd)", "vccd": "v(vccd)", "vddio": "v(vddio)"}
+TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+FALLBACK = re.compile(r"(?i)transient op")
+
+
+class BenchError(RuntimeError):
+    """The simulation can't give a trustworthy reading."""
+
+
+# DECK ASSEMBLY
+
+def read_deck(path, seen=()):
+    """Logical lines of a SPICE file, continuations joined and includes expanded relative to the file."""
+    path = Path(path)
+    if path.resolve() in seen:
+        raise BenchError(f"{path} includes itself")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"can't read {path}: {error}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    out = []
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".include":
+            if len(words) < 2:
+                raise BenchError(f"{path}: an .include without a file")
+            target = Path(words[1].strip("\"'"))
+            out += read_deck(target if target.is_absolute() else path.parent / target, (*seen, path.resolve()))
+        else:
+            out.append(line)
+    return out
+
+
+def subcircuits(lines):
+    """Names (lower case) of the subcircuits that the lines define."""
+    return {line.split()[1].lower() for line in lines if re.match(r"(?i)\s*\.subckt\s+\S", line)}
+
+
+def without_subcircuits(lines, names):
+    """The lines with the definitions of the named subcircuits taken out."""
+    out, depth = [], 0
+    for line in lines:
+        words = line.lower().split()
+        keyword = words[0] if words else ""
+        if depth:
+            if keyword == ".subckt":
+                depth += 1
+            elif keyword == ".ends":
+                depth -= 1
+        elif keyword == ".subckt" and len(words) > 1 and words[1] in names:
+            depth = 1
+        else:
+            out.append(line)
+    if depth:
+        raise BenchError("a subcircuit definition has no .ends")
+    return out
+
+
+def deck(header, netlist, fixture=FIXTURE):
+    """The circuit: the sign-off header and netlist, then the fixture without its own copies of the cells."""
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise BenchError(f"{path} is not a file")
+    if re.search(r"\s", f"{header}{netlist}"):
+        raise BenchError("ngspice can't include a path with spaces")
+    lines = read_deck(fixture)
+    models = [line for line in lines if re.match(r"(?i)\s*\.lib\b", line)]
+    if models:
+        raise BenchError(f"{fixture} must leave the models to the header, but holds {models[0]!r}")
+    cells = subcircuits(read_deck(netlist))
+    if not cells:
+        raise BenchError(f"{netlist} defines no subcircuit")
+    body = [line for line in without_subcircuits(lines, cells) if line.strip().lower() != ".end"]
+    # reset drops a save command but keeps a .save card
+    return ["* BABT trim bench", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", *body,
+            ".save " + " ".join(SAVED)]
+
+
+# CHECKS
+
+def shifter_levels(code):
+    """{node: True where the output sits at VDD} of every level shifter with channel 3 active at a code."""
+    levels = {}
+    for channel in range(8):
+        levels[f"en{channel}"] = channel == CHANNEL
+        levels[f"en_b{channel}"] = channel != CHANNEL
+    levels |= {"oe": True, "oe_b": False, "pd_b": True, "pd_vdd": False}
+    for bit in range(BITS):
+        levels[f"t{bit}"] = bool(code >> bit & 1)
+        levels[f"t_b{bit}"] = not code >> bit & 1
+    return {f"xdut.xtop.{node}": high for node, high in levels.items()}
+
+
+SAVED = [PAD, *SUPPLY_NODES.values(), *shifter_levels(0)]
+
+
+def check_levels(volts, code, vdd, margin=RAIL_MARGIN):
+    """Raise unless every shifter output is within margin of the rail that the code asks for."""
+    wrong = []
+    for node, high in shifter_levels(code).items():
+        if node not in volts or not math.isfinite(volts[node]):
+            wrong.append(f"{node} not read")
+        elif abs(volts[node] - (vdd if high else 0.0)) > margin:
+            wrong.append(f"{node} = {volts[node]:.4g} V, not {'VDD' if high else '0'}")
+    if wrong:
+        raise BenchError(f"level shifters off their rails at code {code} (a latch left metastable): {', '.join(wrong)}")
+
+
+def analysis_temperature(lines):
+    """The temperature (C) of the one analysis that the lines report."""
+    found = {float(match[1]) for line in lines for match in [TEMPERATURE.search(line)] if match}
+    if len(found) != 1:
+        raise BenchError(f"the operating point reported {len(found)} temperatures, not one: {sorted(found)}")
+    return found.pop()
+
+
+def offset_mv(pad, vin=VIN):
+    if not math.isfinite(pad):
+        raise BenchError(f"the pad reads {pad}")
+    return abs(pad - vin) * 1e3
+
+
+# SIMULATION
+
+class TrimBench:
+    """The fixture loaded once; each operating point sets a code, the supplies and the temperature."""
+
+    def __init__(self, spice, lines):
+        self.spice = spice
+        self.fallbacks = 0
+        self.points = 0
+        spice.command("set num_threads=1")
+        spice.circuit(lines)
+
+    def operate(self, code, supplies, temp):
+        """v(pad) at a code, supplies {name: volts} and temperature, after checking that each took effect."""
+        if not 0 <= code < CODES:
+            raise BenchError(f"code {code} is outside 0 .. {CODES - 1}")
+        for bit in range(BITS):
+            self.spice.command(f"alterparam code{bit}={code >> bit & 1}")
+        for name, volts in supplies.items():
+            self.spice.command(f"alterparam {name}={volts:.10g}")
+        self.spice.command("reset")
+        # reset restores the header's .temp, so the temperature is set after it
+        self.spice.command(f"option temp={temp:.10g}")
+        printed = self.spice.command("op")
+        self.points += 1
+        if any(FALLBACK.search(line) for line in printed):
+            self.fallbacks += 1
+
+        used = analysis_temperature(printed)
+        if abs(used - temp) > 1e-3:
+            raise BenchError(f"the operating point ran at {used:g} C, not {temp:g} C")
+        volts = {node: self.spice.value(node) for node in SAVED}
+        for name, node in SUPPLY_NODES.items():
+            if abs(volts[node] - supplies[name]) > SUPPLY_TOLERANCE:
+                raise BenchError(f"{node} is {volts[node]:.6g} V after setting {name} to {supplies[name]:g} V")
+        check_levels(volts, code, supplies["vdd"])
+        return volts[PAD]
+
+
+def corner_from_environment(environ=os.environ):
+    """Paths and the corner's supplies and temperature from the SIGNOFF_* variables."""
+    missing = [f"SIGNOFF_{name}" for name in ("HEADER", "NETLIST", "DIR", "VDD", "TEMP", "VCCD", "VDDIO")
+               if not environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    numbers = {}
+    for name in ("VDD", "TEMP", "VCCD", "VDDIO"):
+        try:
+            numbers[name] = float(environ[f"SIGNOFF_{name}"])
+        except ValueError:
+            raise BenchError(f"SIGNOFF_{name}={environ[f'SIGNOFF_{name}']!r} is not a number") from None
+        if not math.isfinite(numbers[name]):
+            raise BenchError(f"SIGNOFF_{name} is {numbers[name]}")
+    return {
+        "header": Path(environ["SIGNOFF_HEADER"]), "netlist": Path(environ["SIGNOFF_NETLIST"]),
+        "folder": Path(environ["SIGNOFF_DIR"]), "temp": numbers["TEMP"],
+        "supplies": {"vdd": numbers["VDD"], "vccd": numbers["VCCD"], "vddio": numbers["VDDIO"]},
+        "name": f"{environ.get('SIGNOFF_CORNER', '?')} seed {environ.get('SIGNOFF_SEED') or 'nominal'}"}
+
+
+def run(corner):
+    """(code, readings, pad at the corner, bench) for one corner and mismatch sample."""
+    lines = deck(corner["header"], corner["netlist"])
+    (corner["folder"] / "trim.sp").write_text("\n".join(lines) + "\n.end\n")
+    spice = Session()
+    try:
+        bench = TrimBench(spice, lines)
+
+        # TRIM AT 25 C, 1.8 V
+        code, readings = search(lambda codes: {c: bench.operate(c, TRIM_SUPPLIES, TRIM_TEMP) for c in codes}, VIN)
+
+        # A reset that drew the mismatch afresh would move this reading by millivolts.
+        again = bench.operate(code, TRIM_SUPPLIES, TRIM_TEMP)
+        if abs(again - readings[code]) > REPEAT_TOLERANCE:
+            raise BenchError(f"code {code} read {readings[code]:.7f} V in the search and {again:.7f} V after more resets, "
+                             "so the mismatch sample did not hold")
+
+        # OFFSET AT THE CORNER
+        pad = bench.operate(code, corner["supplies"], corner["temp"])
+        return code, readings, pad, bench
+    finally:
+        (corner["folder"] / "trim.log").write_text("\n".join(spice.log) + "\n")
+        spice.close()
+
+
+def main():
+    start = time.process_time()
+    try:
+        corner = corner_from_environment()
+        code, readings, pad, bench = run(corner)
+        offset = offset_mv(pad)
+    except (BenchError, NgspiceError, TrimError) as error:
+        print(f"trim bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    print(f"offset_mv = {offset:.6g}")
+    print(f"code = {code}")
+    print(f"reads = {len(readings)}")
+    print(f"{corner['name']}: pad {pad:.7f} V at code {code}; read at 25 C: "
+          + ", ".join(f"{c}: {(v - VIN) * 1e3:+.3f} mV" for c, v in readings.items()), file=sys.stderr)
+    print(f"{bench.points} operating points, {bench.fallbacks} by transient fallback, "
+          f"{time.process_time() - start:.1f} s CPU", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
