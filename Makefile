@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/babt.toml
 
-.PHONY: all rtl dac gmid sim test headroom clean
+.PHONY: all rtl rtl-bench dac gmid sim test headroom clean
 
-all: rtl dac
+all: rtl dac build/rtl/tb_babt_seq.vvp
 
 # SEQUENCER
 rtl: build/rtl/babt_seq.vvp
@@ -11,6 +11,14 @@ rtl: build/rtl/babt_seq.vvp
 build/rtl/babt_seq.vvp: rtl/babt_seq_cosim.sv rtl/babt_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s babt_seq_cosim -o $@ rtl/babt_seq_cosim.sv rtl/babt_seq.sv
+
+# the self-checking bench prints failures and unknown_outputs as figures
+rtl-bench: build/rtl/tb_babt_seq.vvp
+	vvp -n build/rtl/tb_babt_seq.vvp
+
+build/rtl/tb_babt_seq.vvp: rtl/tb_babt_seq.sv rtl/babt_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -s tb_babt_seq -o $@ rtl/tb_babt_seq.sv rtl/babt_seq.sv
 
 # GENERATED NETLISTS
 dac: analog/babt_trimdac.spice

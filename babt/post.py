@@ -55,6 +55,28 @@ def loop(folder):
     return {"pm_deg": measure.phase_margin(frequency, real + 1j * imaginary)}
 
 
+# TRANSIENTS
+
+SETTLE_TOLERANCE = 1e-3  # volts, to the final pad value
+SWITCHES = (5.01e-6, 7.01e-6)  # the clock edges that take each new channel in the settling bench
+STARTUP = 1.01e-6  # the clock edge that takes en in the start-up bench
+
+
+def settle(folder):
+    time, (pad,) = load(folder / "settle.dat", 1)
+    ends = SWITCHES[1:] + (time[-1],)
+    times = {}
+    for start, end in zip(SWITCHES, ends):
+        window = (time >= start - 1e-9) & (time <= end - 1e-9)
+        times[f"step at {start * 1e6:g} us"] = measure.settling_time(time[window], pad[window], start, SETTLE_TOLERANCE)
+    return {"settle_ns": measure.worst(times, "max")[1] * 1e9}
+
+
+def startup(folder):
+    time, (pad,) = load(folder / "startup.dat", 1)
+    return {"startup_us": measure.settling_time(time, pad, STARTUP, SETTLE_TOLERANCE) * 1e6}
+
+
 # WHOLE CIRCUIT
 
 READS = 8
@@ -103,7 +125,7 @@ def function(folder):
     return {"checks_passed": function_checks(printed(folder / "run.log"))}
 
 
-BENCHES = {"dcsweep": dcsweep, "ac": ac, "loop": loop, "function": function}
+BENCHES = {"dcsweep": dcsweep, "ac": ac, "loop": loop, "function": function, "settle": settle, "startup": startup}
 
 
 def main(argv=None):

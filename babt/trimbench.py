@@ -100,9 +100,36 @@ def deck(header, netlist, fixture=FIXTURE):
     if not cells:
         raise BenchError(f"{netlist} defines no subcircuit")
     body = [line for line in without_subcircuits(lines, cells) if line.strip().lower() != ".end"]
+    logic = kit_cells(instantiated(body) - cells - subcircuits(body))
     # reset drops a save command but keeps a .save card
-    return ["* BABT trim bench", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", *body,
+    return ["* BABT trim bench", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", *logic, *body,
             ".save " + " ".join(SAVED)]
+
+
+def instantiated(lines):
+    """Names (lower case) of the subcircuits that the X lines call."""
+    names = set()
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 2 and words[0][0] in "xX":
+            names.add(words[-1].lower())
+    return names
+
+
+def kit_cells(names):
+    """The definitions of the kit's sky130_fd_sc_hd cells among names, from the kit's cell netlist.
+    A command bench gets only the listed cells in its netlist, so the logic drivers come from here."""
+    wanted = {name for name in names if name.startswith("sky130_fd_sc_hd__")}
+    if not wanted:
+        return []
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError(f"PDK_ROOT is not set, so {', '.join(sorted(wanted))} can't be found")
+    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    lines = read_deck(library)
+    found = subcircuits(lines)
+    if wanted - found:
+        raise BenchError(f"{library} defines no {', '.join(sorted(wanted - found))}")
+    return [line for line in without_subcircuits(lines, found - wanted) if line.strip() and not line.lstrip().startswith("*")]
 
 
 # CHECKS
@@ -141,6 +168,12 @@ def analysis_temperature(lines):
     if len(found) != 1:
         raise BenchError(f"the operating point reported {len(found)} temperatures, not one: {sorted(found)}")
     return found.pop()
+
+
+def check_repeat(code, first, again, tolerance=REPEAT_TOLERANCE):
+    if not abs(again - first) <= tolerance:
+        raise BenchError(f"code {code} read {first:.7f} V in the search and {again:.7f} V after more resets, "
+                         "so the mismatch sample did not hold")
 
 
 def offset_mv(pad, vin=VIN):
@@ -194,6 +227,8 @@ def corner_from_environment(environ=os.environ):
                if not environ.get(f"SIGNOFF_{name}")]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set")
+    if not Path(environ["SIGNOFF_DIR"]).is_dir():
+        raise BenchError(f"SIGNOFF_DIR={environ['SIGNOFF_DIR']} is not a folder")
     numbers = {}
     for name in ("VDD", "TEMP", "VCCD", "VDDIO"):
         try:
@@ -209,9 +244,9 @@ def corner_from_environment(environ=os.environ):
         "name": f"{environ.get('SIGNOFF_CORNER', '?')} seed {environ.get('SIGNOFF_SEED') or 'nominal'}"}
 
 
-def run(corner):
+def run(corner, fixture=FIXTURE):
     """(code, readings, pad at the corner, bench) for one corner and mismatch sample."""
-    lines = deck(corner["header"], corner["netlist"])
+    lines = deck(corner["header"], corner["netlist"], fixture)
     (corner["folder"] / "trim.sp").write_text("\n".join(lines) + "\n.end\n")
     spice = Session()
     try:
@@ -221,10 +256,7 @@ def run(corner):
         code, readings = search(lambda codes: {c: bench.operate(c, TRIM_SUPPLIES, TRIM_TEMP) for c in codes}, VIN)
 
         # A reset that drew the mismatch afresh would move this reading by millivolts.
-        again = bench.operate(code, TRIM_SUPPLIES, TRIM_TEMP)
-        if abs(again - readings[code]) > REPEAT_TOLERANCE:
-            raise BenchError(f"code {code} read {readings[code]:.7f} V in the search and {again:.7f} V after more resets, "
-                             "so the mismatch sample did not hold")
+        check_repeat(code, readings[code], bench.operate(code, TRIM_SUPPLIES, TRIM_TEMP))
 
         # OFFSET AT THE CORNER
         pad = bench.operate(code, corner["supplies"], corner["temp"])
@@ -240,7 +272,7 @@ def main():
         corner = corner_from_environment()
         code, readings, pad, bench = run(corner)
         offset = offset_mv(pad)
-    except (BenchError, NgspiceError, TrimError) as error:
+    except (BenchError, NgspiceError, TrimError, OSError) as error:
         print(f"trim bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     print(f"offset_mv = {offset:.6g}")

@@ -1,0 +1,283 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))  # babt/ from any folder, with pytest or python3 -m pytest
+
+import math
+import os
+import subprocess
+
+import pytest
+
+from babt.ngspice import NgspiceError
+from babt.trimbench import (BenchError, analysis_temperature, check_levels, check_repeat, corner_from_environment,
+                            deck, instantiated, kit_cells, offset_mv, run, shifter_levels, subcircuits,
+                            without_subcircuits)
+
+ROOT = Path(__file__).parent.parent
+
+
+def rails(code, vdd=1.8):
+    return {node: vdd if high else 0.0 for node, high in shifter_levels(code).items()}
+
+
+# SHIFTER LEVELS
+
+def test_levels_follow_code_and_channel():
+    levels = shifter_levels(0b10110)
+    assert [levels[f"xdut.xtop.t{bit}"] for bit in range(5)] == [False, True, True, False, True]
+    assert [levels[f"xdut.xtop.t_b{bit}"] for bit in range(5)] == [True, False, False, True, False]
+    assert [levels[f"xdut.xtop.en{channel}"] for channel in range(8)] == [c == 3 for c in range(8)]
+    assert levels["xdut.xtop.pd_vdd"] is False and levels["xdut.xtop.pd_b"] is True
+    assert levels["xdut.xtop.oe"] is True and levels["xdut.xtop.oe_b"] is False
+    assert len(levels) == 30
+
+
+def test_levels_at_rails_pass():
+    check_levels(rails(16), 16, 1.8)
+    near = rails(5, 1.62)
+    near["xdut.xtop.en3"] -= 0.04
+    near["xdut.xtop.t_b1"] += 0.04
+    check_levels(near, 5, 1.62)
+
+
+def test_metastable_latch_fails():
+    volts = rails(16)
+    volts["xdut.xtop.en3"] = 0.9
+    with pytest.raises(BenchError, match=r"xdut\.xtop\.en3 = 0\.9"):
+        check_levels(volts, 16, 1.8)
+    volts = rails(16)
+    volts["xdut.xtop.pd_vdd"] = 0.1
+    with pytest.raises(BenchError, match="pd_vdd"):
+        check_levels(volts, 16, 1.8)
+
+
+def test_wrong_bit_fails():
+    with pytest.raises(BenchError, match=r"xdut\.xtop\.t0 = 0 V"):
+        check_levels(rails(16), 17, 1.8)
+    with pytest.raises(BenchError, match=r"xdut\.xtop\.t0 = 1\.8"):
+        check_levels(rails(17), 16, 1.8)
+
+
+def test_rails_of_another_supply_fail():
+    with pytest.raises(BenchError, match="off their rails"):
+        check_levels(rails(16, 1.8), 16, 1.62)
+
+
+def test_missing_or_nan_level_fails():
+    volts = rails(16)
+    del volts["xdut.xtop.oe"]
+    with pytest.raises(BenchError, match=r"xdut\.xtop\.oe not read"):
+        check_levels(volts, 16, 1.8)
+    volts = rails(16)
+    volts["xdut.xtop.t4"] = math.nan
+    with pytest.raises(BenchError, match=r"xdut\.xtop\.t4 not read"):
+        check_levels(volts, 16, 1.8)
+
+
+# TEMPERATURE, REPEAT AND OFFSET
+
+def test_temperature_read_from_op():
+    lines = ["Note: Starting dynamic gmin stepping", "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000"]
+    assert analysis_temperature(lines) == -40.0
+    assert analysis_temperature(["Doing analysis at TEMP = 125.000000 and TNOM = 27.000000"] * 2) == 125.0
+
+
+def test_temperature_missing_or_twice_fails():
+    with pytest.raises(BenchError, match="0 temperatures"):
+        analysis_temperature(["Note: Dynamic gmin stepping completed"])
+    with pytest.raises(BenchError, match="2 temperatures"):
+        analysis_temperature(["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
+                              "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000"])
+
+
+def test_repeat_reading():
+    check_repeat(15, 0.6001630, 0.6001635)
+    with pytest.raises(BenchError, match="mismatch sample did not hold"):
+        check_repeat(15, 0.6001630, 0.6001650)
+    with pytest.raises(BenchError, match="mismatch sample did not hold"):
+        check_repeat(15, 0.6001650, 0.6001630)
+    with pytest.raises(BenchError):
+        check_repeat(15, 0.6, math.nan)
+
+
+def test_offset_both_signs():
+    assert offset_mv(0.6012) == pytest.approx(1.2, abs=1e-9)
+    assert offset_mv(0.5988) == pytest.approx(1.2, abs=1e-9)
+    assert offset_mv(0.6) == 0.0
+    with pytest.raises(BenchError):
+        offset_mv(math.nan)
+
+
+# DECK ASSEMBLY
+
+@pytest.fixture
+def files(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "leaf.spice").write_text(".subckt leaf a b\nr1 a b 1k\n.ends leaf\n")
+    (tmp_path / "top.spice").write_text(".include cells/leaf.spice\n.subckt top a b\nx1 a m leaf\n+ \nx2 m b leaf\n.ends\n")
+    (tmp_path / "fixture.spice").write_text(".include top.spice\nv1 in 0 1\nxdut in 0\n+ top\n.end\n")
+    (tmp_path / "netlist.spice").write_text("* cells\n.subckt LEAF a b\nr1 a b 2k\n.ends\n")
+    (tmp_path / "header.spice").write_text(".temp 25\n.param vdd=1.8 vccd=1.8 vddio=3.3\n")
+    return tmp_path
+
+
+def test_deck_drops_the_cells_of_the_netlist(files):
+    lines = deck(files / "header.spice", files / "netlist.spice", files / "fixture.spice")
+    assert lines[1:3] == [f".include {files / 'header.spice'}", f".include {files / 'netlist.spice'}"]
+    assert "r1 a b 1k" not in lines
+    assert ".subckt top a b" in lines and "xdut in 0 top" in lines
+    assert ".end" not in lines
+    assert lines[-1].startswith(".save v(pad) v(vdd) v(vccd) v(vddio) xdut.xtop.en0")
+
+
+def test_subcircuit_helpers():
+    lines = [".subckt a x", "r1 x 0 1", ".ends", ".SUBCKT B y", "xa y a", ".ends b", "xb n B w=1"]
+    assert subcircuits(lines) == {"a", "b"}
+    assert without_subcircuits(lines, {"a"}) == lines[3:]
+    assert without_subcircuits(lines, {"b"}) == lines[:3] + lines[6:]
+    assert instantiated(lines) == {"a", "b"}
+    with pytest.raises(BenchError, match="no .ends"):
+        without_subcircuits([".subckt a x", "r1 x 0 1"], {"a"})
+
+
+def test_deck_refuses_models_in_the_fixture(files):
+    (files / "fixture.spice").write_text(".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n.include top.spice\n")
+    with pytest.raises(BenchError, match="models to the header"):
+        deck(files / "header.spice", files / "netlist.spice", files / "fixture.spice")
+
+
+def test_deck_refuses_missing_or_empty_inputs(files):
+    with pytest.raises(BenchError, match="is not a file"):
+        deck(files / "header.spice", files / "none.spice", files / "fixture.spice")
+    with pytest.raises(BenchError, match="is not a file"):
+        deck(files / "none.spice", files / "netlist.spice", files / "fixture.spice")
+    (files / "empty.spice").write_text("* nothing\n")
+    with pytest.raises(BenchError, match="defines no subcircuit"):
+        deck(files / "header.spice", files / "empty.spice", files / "fixture.spice")
+    (files / "top.spice").write_text(".include cells/gone.spice\n")
+    with pytest.raises(BenchError, match="gone.spice"):
+        deck(files / "header.spice", files / "netlist.spice", files / "fixture.spice")
+
+
+def test_kit_cells_only_those_asked():
+    lines = kit_cells({"sky130_fd_sc_hd__inv_2", "sky130_fd_pr__nfet_01v8", "babt_top"})
+    assert subcircuits(lines) == {"sky130_fd_sc_hd__inv_2"}
+    assert len(lines) == 6
+    with pytest.raises(BenchError, match="defines no sky130_fd_sc_hd__inv_99"):
+        kit_cells({"sky130_fd_sc_hd__inv_99"})
+
+
+# ENVIRONMENT
+
+def corner_environment(folder, **changes):
+    environ = {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "netlist.spice"),
+               "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "ff_hot", "SIGNOFF_SEED": "3",
+               "SIGNOFF_VDD": "1.98", "SIGNOFF_TEMP": "125", "SIGNOFF_VCCD": "1.62", "SIGNOFF_VDDIO": "3.6"}
+    environ.update(changes)
+    return {name: value for name, value in environ.items() if value is not None}
+
+
+def test_corner_from_environment(tmp_path):
+    corner = corner_from_environment(corner_environment(tmp_path))
+    assert corner["supplies"] == {"vdd": 1.98, "vccd": 1.62, "vddio": 3.6}
+    assert corner["temp"] == 125.0
+    assert corner["name"] == "ff_hot seed 3"
+
+
+def test_corner_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(BenchError, match="SIGNOFF_VCCD not set"):
+        corner_from_environment(corner_environment(tmp_path, SIGNOFF_VCCD=None))
+    with pytest.raises(BenchError, match="SIGNOFF_HEADER not set"):
+        corner_from_environment(corner_environment(tmp_path, SIGNOFF_HEADER=""))
+    with pytest.raises(BenchError, match="not a number"):
+        corner_from_environment(corner_environment(tmp_path, SIGNOFF_TEMP="hot"))
+    with pytest.raises(BenchError, match="SIGNOFF_VDD is nan"):
+        corner_from_environment(corner_environment(tmp_path, SIGNOFF_VDD="nan"))
+    with pytest.raises(BenchError, match="is not a folder"):
+        corner_from_environment(corner_environment(tmp_path, SIGNOFF_DIR=str(tmp_path / "gone")))
+
+
+# WHOLE RUN ON A STAND-IN CIRCUIT
+# The stand-in's pad is 0.6 V + OFFSET + STEP (code - 15.5) + v(drift), where v(drift) is 1 mV at 27 C
+# and rises 2 % a kelvin, and its shifter outputs follow the bits and VDD.
+
+OFFSET, STEP = -3.03e-3, 0.6e-3
+
+
+def drift(temp):
+    return 1e-3 * (1 + 0.02 * (temp - 27))
+
+
+def stand_in(folder, metastable=None):
+    shifters = []
+    for channel in range(8):
+        on = channel == 3
+        shifters += [f"een{channel} en{channel} 0 vdd 0 {int(on)}", f"eenb{channel} en_b{channel} 0 vdd 0 {int(not on)}"]
+    shifters += ["eoe oe 0 vdd 0 1", "eoeb oe_b 0 vdd 0 0", "epdb pd_b 0 vdd 0 1", "epd pd_vdd 0 vdd 0 0"]
+    for bit in range(5):
+        shifters += [f"en{bit} n{bit} 0 b{bit} 0 {{1/vccd}}", f"et{bit} t{bit} 0 n{bit} 0 {{vdd}}", f"etb{bit} t_b{bit} 0 vdd t{bit} 1"]
+    if metastable:
+        shifters = [line if line.split()[1] != metastable else f"e{metastable} {metastable} 0 vdd 0 0.5" for line in shifters]
+    gains = " ".join(f"{STEP * 2 ** bit:.6g}" for bit in range(5))
+    (folder / "netlist.spice").write_text("\n".join([
+        ".subckt fake_top vdd vccd b0 b1 b2 b3 b4 pad", *shifters,
+        "idrift 0 drift 1m", "rdrift drift 0 1 tc1=0.02",
+        f"epad pad 0 poly(6) n0 0 n1 0 n2 0 n3 0 n4 0 drift 0 {0.6 + OFFSET - 15.5 * STEP:.9g} {gains} 1",
+        ".ends", ".subckt fake_ip vdd vccd b0 b1 b2 b3 b4 pad", "xtop vdd vccd b0 b1 b2 b3 b4 pad fake_top", ".ends", ""]))
+    (folder / "header.spice").write_text(".option seed=1\n.temp 125\n.param vdd=1.98\n.param vccd=1.62 vddio=3.6\n")
+    (folder / "fixture.spice").write_text("\n".join([
+        ".param code0=0 code1=0 code2=0 code3=0 code4=1", "vdd vdd 0 {vdd}", "vcc vccd 0 {vccd}", "vio vddio 0 {vddio}",
+        *(f"vt{bit} bit{bit} 0 {{code{bit}*vccd}}" for bit in range(5)),
+        "xdut vdd vccd bit0 bit1 bit2 bit3 bit4 pad fake_ip", ""]))
+    return corner_from_environment(corner_environment(folder))
+
+
+
+
+def test_stand_in_known_answer(tmp_path):
+    code, readings, pad, bench = run(stand_in(tmp_path), tmp_path / "fixture.spice")
+    best = min(range(32), key=lambda c: abs(OFFSET + STEP * (c - 15.5) + drift(25)))
+    assert best == 19
+    assert code == best
+    assert len(readings) <= 8
+    for read, volts in readings.items():
+        assert volts == pytest.approx(0.6 + OFFSET + STEP * (read - 15.5) + drift(25), abs=1e-9)
+    # held at code 19, the corner's 125 C adds 2 mV of drift to the 0.03 mV left at 25 C
+    assert offset_mv(pad) == pytest.approx(abs(OFFSET + STEP * 3.5 + drift(125)) * 1e3, abs=1e-6)
+    assert offset_mv(pad) == pytest.approx(2.03, abs=1e-6)
+    assert bench.points == len(readings) + 2
+    assert (tmp_path / "trim.log").read_text().count("Doing analysis at TEMP = 25.000000") == len(readings) + 1
+
+
+def test_stand_in_metastable_shifter_fails(tmp_path):
+    with pytest.raises(BenchError, match=r"xdut\.xtop\.pd_b = 0\.9"):
+        run(stand_in(tmp_path, metastable="pd_b"), tmp_path / "fixture.spice")
+
+
+def test_stand_in_ngspice_error_fails(tmp_path):
+    corner = stand_in(tmp_path)
+    with open(tmp_path / "netlist.spice", "a") as netlist:
+        netlist.write(".subckt broken a\nxr a 0 missing_cell\n.ends\nxbroken n broken\n")
+    with pytest.raises(NgspiceError, match="missing_cell"):
+        run(corner, tmp_path / "fixture.spice")
+
+
+def test_command_fails_without_models(tmp_path):
+    # the real fixture under a header with no models: ngspice finds no kit devices
+    stand_in(tmp_path)
+    (tmp_path / "netlist.spice").write_text((ROOT / "analog" / "babt_lvlshift.spice").read_text())
+    done = subprocess.run([sys.executable, "-m", "babt.trimbench"], cwd=ROOT, capture_output=True, text=True,
+                          env=os.environ | corner_environment(tmp_path), timeout=300)
+    assert done.returncode == 1
+    assert "trim bench failed" in done.stderr
+    assert "offset_mv" not in done.stdout
+
+
+def test_command_fails_without_its_corner(tmp_path):
+    environ = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "babt.trimbench"], cwd=ROOT, capture_output=True, text=True,
+                          env=environ, timeout=60)
+    assert done.returncode == 1
+    assert "SIGNOFF_HEADER" in done.stderr
+    assert done.stdout == ""
