@@ -37,7 +37,7 @@ xload out vbp vdd2 vdd sky130_fd_pr__pfet_01v8 w=500 l=0.5 nf=50 ad=125 as=125 p
 xdrv out ib vss vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.5 nf=50 ad=250 as=250 pd=1050 ps=1050
 
 * MILLER COMPENSATION
-xcc ib cz sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcc ib cz sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 * about 1.5/gm5, a left-half-plane zero near the second pole
 xrz cz out vss sky130_fd_pr__res_high_po w=1 l=1
 

@@ -1,6 +1,3 @@
-"""Measurements on simulation output arrays (numpy). Each raises MeasureError (a ValueError) rather
-than return a number that the data can't support: empty, NaN, too short, or never reaching the event."""
-
 import math
 from collections.abc import Mapping
 

@@ -1,27 +1,3 @@
-"""A small ctypes session on libngspice, so that a trim search runs in one ngspice process.
-
-    with Session() as spice:
-        spice.circuit(lines)                  # a list of netlist lines, title first
-        spice.command("alterparam code=5")
-        spice.command("reset")
-        spice.command("op")
-        volts = spice.value("v(pad)")
-
-Every command's printed output is checked: a line that ngspice prints as an error
-(the same patterns that the sign-off tool treats as fatal in a log) raises NgspiceError.
-
-Start-up file: the ngspice executable reads $SPICE_USERINIT_DIR/.spiceinit (instead of
-./.spiceinit) when that variable is set, but libngspice 45 ignores the variable and reads
-./.spiceinit only (checked on this machine). So when SPICE_USERINIT_DIR is set, the library is
-started in an empty folder (so that ./.spiceinit is not read, as with the executable), the
-file is sourced explicitly, and each of its `set name=value` lines is checked with echo.
-
-libngspice holds one global simulator per process: Session() loads it once, and only one
-Session may be open at a time. Some errors (e.g. an undefined parameter in a netlist) make
-ngspice do a "controlled exit", after which it refuses every call: the session then raises,
-closes, and unloads the library (dlclose), so the next Session() loads it afresh.
-"""
-
 import ctypes
 import os
 import re
@@ -32,7 +8,7 @@ import numpy as np
 
 LIBRARY = "/usr/local/lib/libngspice.so"
 
-# As the sign-off tool's reading of a log (signoff/spice.py), plus the library's own wordings.
+# lines after which a run's figures are worthless, in the wordings of the executable and the library
 ERROR = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
     r"Timestep too small|no such command|is not a valid .* line, ignored|^\s*Undefined parameter|"
@@ -93,6 +69,8 @@ def _start(library):
     lib.ngSpice_CurPlot.restype = ctypes.c_char_p
     callbacks = (_SendChar(_on_char), _SendStat(_on_stat), _ControlledExit(_on_exit))
     _state["callbacks"] = callbacks  # kept alive for as long as the library lives
+    # libngspice 45 ignores SPICE_USERINIT_DIR and reads ./.spiceinit, so it starts in an empty folder and
+    # the session sources the named file itself, checking each of its settings
     here = os.getcwd()
     userinit = os.environ.get("SPICE_USERINIT_DIR")
     with tempfile.TemporaryDirectory(prefix="babt-ngspice-") as empty:

@@ -1,8 +1,3 @@
-"""Figures of the benches, from the files their decks write with wrdata.
-
-Run as a bench's post script: python3 -m babt.post BENCH [FOLDER]. FOLDER defaults to $SIGNOFF_DIR.
-"""
-
 import math
 import os
 import re
@@ -82,6 +77,7 @@ def startup(folder):
 READS = 8
 RELEASES = (("release1", "release2"), ("release3", "release4"))
 TOLERANCE = 0.01  # volts, a read and each forced level of a release
+POWERDOWN_CURRENT = 2e-6  # amperes, the specification's power-down limit
 
 
 def printed(path):
@@ -125,7 +121,34 @@ def function(folder):
     return {"checks_passed": function_checks(printed(folder / "run.log"))}
 
 
-BENCHES = {"dcsweep": dcsweep, "ac": ac, "loop": loop, "function": function, "settle": settle, "startup": startup}
+def poweroff_checks(values, vdd):
+    """Count the passed checks of the bench that powers VDD before vccd and then loses vccd while active."""
+
+    def value(name):
+        if name not in values or not math.isfinite(values[name]):
+            raise PostError(f"the log has no number for {name}")
+        return values[name]
+
+    def released(phase):
+        return abs(value(f"{phase}_low_pad") - 0.3) <= TOLERANCE and abs(value(f"{phase}_high_pad") - 0.75) <= TOLERANCE
+
+    checks = []
+    for phase in ("early", "lost"):
+        checks += [value(f"{phase}_pd") >= 0.9 * vdd, value(f"{phase}_enable") <= 0.1 * vdd,
+                   value(f"{phase}_oe") <= 0.1 * vdd, released(phase)]
+    checks += [abs(value("early_idd")) <= POWERDOWN_CURRENT, abs(value("active_pad") - 0.6) <= TOLERANCE]
+    return sum(checks)
+
+
+def poweroff(folder):
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise PostError("SIGNOFF_VDD is not set to a number") from None
+    return {"checks_passed": poweroff_checks(printed(folder / "run.log"), vdd)}
+
+
+BENCHES = {"dcsweep": dcsweep, "ac": ac, "loop": loop, "function": function, "settle": settle, "startup": startup, "poweroff": poweroff}
 
 
 def main(argv=None):

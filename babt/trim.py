@@ -1,30 +1,3 @@
-"""Production trim of BABT's offset: pick the 5-bit trim code to fuse.
-
-The tester forces VIN (0.6 V) on a test channel and reads the pad at the codes that this
-procedure asks for. The code returned is the one whose reading is nearest VIN.
-
-    code = choose_code(read, vin=0.6)
-
-`read(codes)` gets a list of codes and answers with a mapping {code: volts} or an iterable of
-(code, volts) pairs, in any order; readings are matched by code, never by position.
-
-Procedure (codes = 32, so at most 2 + 5 + 1 = 8 codes are read; the bound is MAX_READS = 10):
-  1. read both ends (0 and codes-1) in one batch: they give the polarity of the trim (either
-     direction is accepted) and the range; VIN must lie between them;
-  2. bisect the bracket [a, b] (readings on opposite sides of VIN) until b = a + 1;
-  3. read the neighbours of the best code that are not read yet, and take the nearest reading.
-Ties (two readings equally far from VIN) go to the lower code.
-
-The procedure raises TrimError (a ValueError) and returns no code when a requested code has no
-reading, a reading is not a finite number or is outside LO..HI volts, a reading comes for a code
-that was not requested or twice with different values, the readings taken so far are not strictly
-monotonic in code in one direction (a trim step of zero is a broken DAC), VIN is outside the trim
-range (both ends on the same side), or the procedure would need more than max_reads codes.
-
-Command line (a tester log of `code,volts` lines in any order, `#` comments):
-    python3 -m babt.trim --vin 0.6 READINGS.csv      ->  prints `code = N`, or exits 1 with the error
-"""
-
 import argparse
 import math
 import numbers

@@ -1,10 +1,3 @@
-"""Tests of babt.measure on signals with exact answers, in both orders, and on bad input."""
-
-import sys
-from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))  # babt/ from any folder, with pytest or python3 -m pytest
-
 import math
 
 import numpy as np

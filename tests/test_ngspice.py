@@ -1,12 +1,7 @@
-"""Tests of babt.ngspice, the ctypes session on libngspice (one simulator per process)."""
-
-import sys
-from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))  # babt/ from any folder, with pytest or python3 -m pytest
-
 import os
 import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 

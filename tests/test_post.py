@@ -1,13 +1,9 @@
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
-from babt import measure, post  # noqa: E402
+from babt import measure, post
 
 
 
@@ -150,3 +146,38 @@ def test_main_fails_on_bad_input(tmp_path, capsys):
     assert post.main(["ac", str(tmp_path)]) == 1
     assert post.main(["nobench", str(tmp_path)]) == 2
     assert measure.MeasureError
+
+
+# POWER-OFF DEFAULT
+
+def poweroff_values():
+    found = {"early_idd": -0.02e-6, "active_pad": 0.602}
+    for phase in ("early", "lost"):
+        found |= {f"{phase}_pd": 1.8, f"{phase}_enable": 1e-6, f"{phase}_oe": 2e-6,
+                  f"{phase}_low_pad": 0.301, f"{phase}_high_pad": 0.749}
+    return found
+
+
+def test_poweroff_counts_every_check():
+    assert post.poweroff_checks(poweroff_values(), 1.8) == 10
+
+
+def test_poweroff_catches_a_stuck_enable_and_a_leak():
+    found = poweroff_values()
+    found["lost_enable"] = 1.8
+    found["early_idd"] = -5e-6
+    assert post.poweroff_checks(found, 1.8) == 8
+
+
+def test_poweroff_catches_a_held_pad_at_either_level():
+    for level in ("lost_low_pad", "lost_high_pad"):
+        found = poweroff_values()
+        found[level] = 0.6
+        assert post.poweroff_checks(found, 1.8) == 9
+
+
+def test_poweroff_refuses_missing():
+    found = poweroff_values()
+    del found["lost_oe"]
+    with pytest.raises(post.PostError):
+        post.poweroff_checks(found, 1.8)

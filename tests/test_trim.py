@@ -1,12 +1,7 @@
-"""Tests of babt.trim: known answers, both polarities, both orders, and the inputs that must be refused."""
-
-import sys
-from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))  # babt/ from any folder, with pytest or python3 -m pytest
-
 import math
 import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 

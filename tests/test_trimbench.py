@@ -1,11 +1,8 @@
-import sys
-from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))  # babt/ from any folder, with pytest or python3 -m pytest
-
 import math
 import os
 import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
