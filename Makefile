@@ -1,9 +1,18 @@
 PYTHON ?= python3
 CONFIG := signoff/babt.toml
 
-.PHONY: all rtl rtl-bench dac gmid sim test headroom clean
+.PHONY: all setup rtl rtl-bench dac gmid sim test headroom plots clean
 
-all: rtl dac build/rtl/tb_babt_seq.vvp
+all: setup rtl dac build/rtl/tb_babt_seq.vvp
+
+# PYTHON PACKAGES
+# pip keeps its cache in build, so the set-up works with an empty HOME
+setup: build/.setup
+
+build/.setup: requirements.txt
+	mkdir -p build
+	PIP_CACHE_DIR=$(CURDIR)/build/pip-cache $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	touch $@
 
 # SEQUENCER
 rtl: build/rtl/babt_seq.vvp
@@ -36,6 +45,11 @@ sim: all
 
 headroom: all
 	$(PYTHON) -m babt.headroom
+
+# datasheet plots from the last signoff run
+plots: setup
+	PIP_CACHE_DIR=$(CURDIR)/build/pip-cache $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements-plots.txt
+	$(PYTHON) -m babt.plots
 
 test: all
 	$(PYTHON) -m pytest -q tests

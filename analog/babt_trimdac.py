@@ -1,5 +1,3 @@
-"""Types out analog/babt_trimdac.spice: five binary-weighted bits built from one repeated unit source."""
-
 from pathlib import Path
 
 BITS = 5

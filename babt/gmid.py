@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
@@ -15,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "babt.limits.toml"
 BUILD = ROOT / "build" / "gmid"
-PDK_COMBINED = Path("/opt/pdk/sky130A/libs.tech/combined")
+PDK_COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
 MODEL_LIB = PDK_COMBINED / "sky130.lib.spice"
 MODELS_GLOBAL = PDK_COMBINED / "continuous" / "models_global.spice"
 MODELS_FET = PDK_COMBINED / "continuous" / "models_fet.spice"

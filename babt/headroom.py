@@ -18,8 +18,9 @@ LIMITS_FILE = ROOT / "signoff" / "babt.limits.toml"
 BUILD = ROOT / "build" / "headroom"
 DOC = ROOT / "doc" / "headroom.rst"
 STATIC_BENCH = ROOT / "benches" / "babt_static.spice"
-COMBINED = Path("/opt/pdk/sky130A/libs.tech/combined")
-CELLS = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A")
+COMBINED = KIT / "libs.tech" / "combined"
+CELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
 CORNER_NAMES = ("tt", "ss_cold", "ff_hot")
 INPUTS = (0.3, 0.75)  # V on channel 3
@@ -407,8 +408,8 @@ def render(points, corners):
               "",
               *table(points, SWITCH_TABLE),
               ""]
-    lines += ["Each limit is the architecture's headroom table (section Buffer) and is applied at both input "
-              "voltages, although the architecture states it at the voltage where it is hardest. "
+    lines += ["Each limit is the buffer's design target for that node. It is applied at both input voltages, "
+              "although it binds only at the end of the range where the node is hardest pressed. "
               "A cell that misses its limit is marked miss.", ""]
     misses = miss_lines(points)
     if misses:

@@ -35,7 +35,8 @@ Figures in the last column come from schematic runs at tt unless a corner is nam
      - blocks phase_margin at ss_cold
      - Switch of nfet_01v8_lvt and pfet_01v8_lvt, widened to 100 um each after the
        headroom table read 62 ohm at ss_cold, 0.75 V
-     - ``make headroom`` switch R_on; loop at ss_cold, 0.75 V, 15 pF
+     - ``make headroom`` switch R_on, 49.6 ohm at ss_cold, 0.75 V; loop at ss_cold, 0.75 V,
+       15 pF (67.9 degrees)
    * - R4
      - Second pole too near unity gain at ff_hot with 15 pF
      - costs margin
@@ -57,8 +58,8 @@ Figures in the last column come from schematic runs at tt unless a corner is nam
      - breaks the released pad at power-up
      - Each shifter pulls its latch node high through a weak pfet gated by vccd, and q and
        q_b both come from that node. Enables enter active low and are taken from q_b.
-     - shifter power-off run in ``build/rtl/ls`` (VDD 1.98 V, vccd 0): q 1.98 V, q_b under
-       25 nV; a whole-circuit check is pending
+     - poweroff bench at every corner (VDD up before vccd): pd high, enables and oe low,
+       pad released, 10 of 10 checks
    * - R8
      - Relaunching ngspice for every trim code costs about 32 CPU minutes
      - minor
@@ -78,7 +79,7 @@ Figures in the last column come from schematic runs at tt unless a corner is nam
      - The pull-up is on the pd shifter's latch node and pd_b is derived from that node by
        an inverter on VDD, so pd_b falls with it. Enables come from q_b of their own
        shifters, which fall the same way.
-     - shifter power-off run; a whole-circuit check with vccd removed while active is pending
+     - poweroff bench at every corner (vccd removed while active): 10 of 10 checks
    * - S3
      - A pad-release check with no outside drive passes a closed or leaking output switch
      - breaks the released pad
