@@ -81,7 +81,7 @@ Two commands set up and run everything on a fresh machine, from the project's ro
   simulates the whole circuit at tt under the sequencer, printing each channel's read
   (`readN_pad` against `readN_want`) and each pad release.
 - `make test` is what CI runs: pytest, then `signoff run signoff/babt.toml` whole, then
-  `signoff/pending`. The whole run takes about 8 minutes on 8 cores.
+  `signoff/pending`. The whole run took 7 minutes on 8 cores in a clean clone.
 
 Other targets: `make gmid` (gm/ID tables in `build/gmid`), `make headroom` (operating-point
 table in `doc/headroom.rst`), `make plots` (datasheet plots in `doc/plots` from the last
