@@ -1,17 +1,18 @@
 PYTHON ?= python3
 CONFIG := signoff/babt.toml
+# pip keeps its cache in build, so the set-up works with an empty HOME
+PIP_INSTALL = PIP_CACHE_DIR=$(CURDIR)/build/pip-cache $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r
 
 .PHONY: all setup rtl rtl-bench dac gmid sim test headroom plots clean
 
 all: setup rtl dac build/rtl/tb_babt_seq.vvp
 
 # PYTHON PACKAGES
-# pip keeps its cache in build, so the set-up works with an empty HOME
 setup: build/.setup
 
 build/.setup: requirements.txt
 	mkdir -p build
-	PIP_CACHE_DIR=$(CURDIR)/build/pip-cache $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	$(PIP_INSTALL) requirements.txt
 	touch $@
 
 # SEQUENCER
@@ -48,7 +49,7 @@ headroom: all
 
 # datasheet plots from the last signoff run
 plots: setup
-	PIP_CACHE_DIR=$(CURDIR)/build/pip-cache $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements-plots.txt
+	$(PIP_INSTALL) requirements-plots.txt
 	$(PYTHON) -m babt.plots
 
 test: all
