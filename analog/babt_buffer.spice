@@ -1,56 +1,59 @@
 .subckt babt_buffer vdd vss inp fb out ia ib vbn vbp pd
 
 * FIRST STAGE HEADER AND TAIL
-* header on its own, so the 400 uA of the second stage drops nothing across it
-xhd1 vdd1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.35 nf=10 ad=25 as=25 pd=110 ps=110
-* 50 uA at 0.25 uA/um, L 1 matches the bias diode; VSD(sat) under 0.15 V at ss_cold
-xtail cs vbp vdd1 vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=20 ad=50 as=50 pd=220 ps=220
+* the header also feeds both level-shift sources; 3 mV drop at ss_cold
+xhd1 vdd1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.35 nf=32 ad=80 as=80 pd=352 ps=352
+* 72 uA at the bias diode's 0.25 uA/um and L 1
+xtail cs vbp vdd1 vdd sky130_fd_pr__pfet_01v8 w=288 l=1 nf=24 ad=72 as=72 pd=316.8 ps=316.8
 
 * INPUT PAIR
-* 80 um2 a side for 1.7 mV sigma; 20 uA at 0.125 uA/um puts IC near 0.4; well on cs
+* 80 um2 a side at 0.19 uA/um: VSG 0.67 V at ss_cold leaves 0.2 V for tail and header at 0.75 V in
 xpin dinp inp cs cs sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=40 as=40 pd=176 ps=176
 xpfb dfb fb cs cs sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=40 as=40 pd=176 ps=176
 
 * BOOTSTRAPPED CASCODES
-* 4x below the pair's density, so VSG sits about 75 mV under the pair's; each in its own well on its source
-xcin ib y dinp dinp sky130_fd_pr__pfet_01v8_lvt w=640 l=0.5 nf=32 ad=160 as=160 pd=672 ps=672
-xcfb ia y dfb dfb sky130_fd_pr__pfet_01v8_lvt w=640 l=0.5 nf=32 ad=160 as=160 pd=672 ps=672
+* 0.086 uA/um, a little denser than the replica diode, so the pair's VDS sits under IR at fs_hot
+xcin ib y dinp dinp sky130_fd_pr__pfet_01v8_lvt w=360 l=0.5 nf=36 ad=90 as=90 pd=396 ps=396
+xcfb ia y dfb dfb sky130_fd_pr__pfet_01v8_lvt w=360 l=0.5 nf=36 ad=90 as=90 pd=396 ps=396
 
 * REPLICA
-* 10 uA through 15 kohm sets the pair's VDS to about 0.15 V
-xrep cs rr vss sky130_fd_pr__res_high_po w=1 l=46
-* matched to the cascodes at half their current
-xdrep y y rr rr sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=16 ad=80 as=80 pd=336 ps=336
-* weakly inverted sink, 1:1 with the bias diode
+* 10 uA through 13.7 kohm: pair VDS 0.12 V at ss_cold, 0.16 V at fs_hot
+xrep cs rr vss sky130_fd_pr__res_high_po w=1 l=42
+xdrep y y rr rr sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=30 as=30 pd=132 ps=132
+* weakly inverted, 1:1 with the bias diode
 xsink y vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=25 as=25 pd=110 ps=110
 
 * MIRROR
-* 0.1 uA/um at L 1 keeps V(ia) as low as the nfet_01v8_lvt allows
-xmfb ia ia vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=1 nf=20 ad=50 as=50 pd=220 ps=220
-xmin ib ia vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=1 nf=20 ad=50 as=50 pd=220 ps=220
+* 41 uA (pair, level shift and half the DAC) at 0.23 uA/um; gates on g, a level shift above ia
+xmfb ia g vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 nf=9 ad=45 as=45 pd=198 ps=198
+xmin ib g vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 nf=9 ad=45 as=45 pd=198 ps=198
+
+* LEVEL SHIFTS
+* About 7 uA through 33 kohm, so Vls is 0.24 V at tt and tracks the resistor corner: 0.23 V at
+* ff_hot (res low) keeps the mirror drains at 0.15 V, 0.30 V at fs_hot lets the cascodes keep 0.1 V.
+* The two shifts are matched, and each source is 132 um2 because their mismatch is a trimmed offset.
+xilsa g vbp vdd1 vdd sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=16.5 as=16.5 pd=72.6 ps=72.6
+xrlsa g ia vss sky130_fd_pr__res_high_po w=1 l=104
+* 8 pF, several times the gate load, so g and g5 follow ia and ib above the shift's corner
+xcba g ia sky130_fd_pr__cap_mim_m3_1 w=64 l=64
+xilsb g5 vbp vdd1 vdd sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=16.5 as=16.5 pd=72.6 ps=72.6
+xrlsb g5 ib vss sky130_fd_pr__res_high_po w=1 l=104
+xcbb g5 ib sky130_fd_pr__cap_mim_m3_1 w=64 l=64
 
 * SECOND STAGE
 xhd2 vdd2 pd vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.35 nf=40 ad=100 as=100 pd=440 ps=440
-* 400 uA; L 0.5 at the bias diode's VSG gives about 0.8 uA/um
-xload out vbp vdd2 vdd sky130_fd_pr__pfet_01v8 w=500 l=0.5 nf=50 ad=125 as=125 pd=550 ps=550
-* 0.4 uA/um, so its VGS stays within about 60 mV of V(ia) and the mirror drains match
-xdrv out ib vss vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.5 nf=50 ad=250 as=250 pd=1050 ps=1050
+* 250 uA; L 1 tracks the tail, so the driver's current follows the mirror's
+xload out vbp vdd2 vdd sky130_fd_pr__pfet_01v8 w=1000 l=1 nf=50 ad=250 as=250 pd=1050 ps=1050
+* near the mirror's density and L, so V(ib) stays within 7 mV of V(ia) at every corner
+xdrv out g5 vss vss sky130_fd_pr__nfet_01v8_lvt w=940 l=0.5 nf=47 ad=235 as=235 pd=1034 ps=1034
 
 * MILLER COMPENSATION
-xcc ib cz sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-* about 1.5/gm5, a left-half-plane zero near the second pole
+xcc ib cz sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrz cz out vss sky130_fd_pr__res_high_po w=1 l=1
 
 * POWER-DOWN CLAMPS
-* second-stage gate to ground, so out carries no current while the header is off
+* ia and ib to ground; g and g5 follow through the level-shift resistors
 xoffib ib pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffia ia pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ESTIMATED WIRE LOADS
-cw1 cs vss 20f
-cw2 ib vss 30f
-cw3 out vss 50f
-cw4 y vss 20f
-cw5 ia vss 20f
 
 .ends

@@ -1,7 +1,7 @@
 from pathlib import Path
 
 BITS = 5
-UNIT = "w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+UNIT = "w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 SWITCH = "w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 
 
@@ -21,8 +21,8 @@ def netlist():
         "xhd vddt pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "",
         "* BINARY-WEIGHTED UNITS",
-        "* The unit (W 1, L 6, about 0.1 uA at the bias diode's VSG) is repeated 2^k times for bit k,",
-        "* because wider or multi-finger devices at L 6 fall in other model bins and break the weights.",
+        "* The unit (W 1, L 3, about 0.2 uA at the bias diode's VSG) is repeated 2^k times for bit k,",
+        "* because wider or multi-finger devices fall in other model bins and break the weights.",
     ]
     for bit in range(BITS):
         count = 2 ** bit
@@ -33,7 +33,7 @@ def netlist():
             f"xa{bit} ia t_b{bit} s{bit} vdd sky130_fd_pr__pfet_01v8 {SWITCH}",
             f"xb{bit} ib t{bit} s{bit} vdd sky130_fd_pr__pfet_01v8 {SWITCH}",
         ]
-    lines += ["", "* ESTIMATED WIRE LOADS", "cw1 ia vss 10f", "cw2 ib vss 10f", "", ".ends", ""]
+    lines += ["", ".ends", ""]
     return "\n".join(lines)
 
 

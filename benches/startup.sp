@@ -8,7 +8,7 @@ vcc vccd 0 {vccd}
 vio vddio 0 {vddio}
 
 * CHANNELS
-vch3 src3 0 0.6
+vch3 src3 0 0.3
 vch0 src0 0 0.5
 vch1 src1 0 0.5
 vch2 src2 0 0.5
@@ -18,7 +18,8 @@ vch6 src6 0 0.5
 vch7 src7 0 0.5
 
 * CONTROL
-* en rises at 1 us and is taken at 1.01 us, on channel 3
+* en rises at 1 us and is taken at 1.01 us, on channel 3 at the bottom of the range,
+* where the level shifts must charge before the cascodes leave triode
 vrst rst_n 0 pwl(0 0 100n 0 100.2n {vccd})
 ven en 0 pwl(0 0 1u 0 1.0002u {vccd})
 vsel2 sel2 0 0
