@@ -1,11 +1,13 @@
 PYTHON ?= python3
 CONFIG := signoff/babt.toml
+# every sign-off configuration, without the locked limits that they include
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # pip keeps its cache in build, so the set-up works with an empty HOME
 PIP_INSTALL = PIP_CACHE_DIR=$(CURDIR)/build/pip-cache $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r
 
-.PHONY: all setup rtl rtl-bench dac gmid sim test headroom plots clean
+.PHONY: all setup rtl rtl-bench dac layout layout-plot gmid sim test headroom crossings plots clean
 
-all: setup rtl dac build/rtl/tb_babt_seq.vvp
+all: setup rtl dac layout build/rtl/tb_babt_seq.vvp
 
 # PYTHON PACKAGES
 setup: build/.setup
@@ -36,6 +38,18 @@ dac: analog/babt_trimdac.spice
 analog/babt_trimdac.spice: analog/babt_trimdac.py
 	$(PYTHON) analog/babt_trimdac.py
 
+# LAYOUT
+# the core as one flat cell, sized from the netlists when it is drawn
+layout: build/layout/babt_core.gds
+
+build/layout/babt_core.gds: layout/babt_core.py analog/babt_buffer.spice analog/babt_trimdac.spice build/.setup
+	$(PYTHON) layout/babt_core.py
+
+layout-plot: doc/plots/babt_core_layout.png
+
+doc/plots/babt_core_layout.png: layout/plot.py build/layout/babt_core.gds
+	$(PYTHON) layout/plot.py
+
 # GM/ID TABLES
 gmid:
 	$(PYTHON) -m babt.gmid build
@@ -47,15 +61,20 @@ sim: all
 headroom: all
 	$(PYTHON) -m babt.headroom
 
+# CROSSINGS
+# pairings of the ranges that the sign-off corners leave out, run by hand and not in CI
+crossings: all
+	$(PYTHON) -m babt.crossings
+
 # datasheet plots from the last signoff run
 plots: setup
 	$(PIP_INSTALL) requirements-plots.txt
 	$(PYTHON) -m babt.plots
 
+# each configuration is run whole, and the pending list is printed even when one fails
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	cat signoff/pending
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

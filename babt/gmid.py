@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -12,16 +11,14 @@ from pathlib import Path
 
 import numpy as np
 
+from babt.kit import KitError, kit_file, model_library
+
 # SETUP
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "babt.limits.toml"
 BUILD = ROOT / "build" / "gmid"
-PDK_COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
-MODEL_LIB = PDK_COMBINED / "sky130.lib.spice"
-MODELS_GLOBAL = PDK_COMBINED / "continuous" / "models_global.spice"
-MODELS_FET = PDK_COMBINED / "continuous" / "models_fet.spice"
 
-CORNER_NAMES = ("tt", "ss_cold", "ff_hot")
+CORNER_NAMES = ("tt", "ss_cold", "ff_hot", "fs_hot")
 WIDTH = 5.0  # um, nf=1
 DIFFUSION = 0.29  # um, source and drain extension for ad/as/pd/ps
 VDS_LOW = 0.2
@@ -89,7 +86,7 @@ def build_deck(device, corner):
     perimeter = 2 * (WIDTH + DIFFUSION)
 
     lines = [f"gm/ID sweep {device} {corner.name}",
-             f".lib {MODEL_LIB} {corner.section}",
+             f".lib {model_library()} {corner.section}",
              f".temp {corner.temp:g}",
              "vg g 0 0"]
     points = []
@@ -317,11 +314,15 @@ def lookup(table, vds, gm_id=None, id_per_w=None):
 
 
 # MISMATCH
+def continuous_models(name):
+    return kit_file("libs.tech", "combined", "continuous", name)
+
+
 def subckt_block(device, text):
     match = re.search(rf"^\.subckt\s+sky130_fd_pr__{device}\s.*?^\.ends", text,
                       re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
-        raise TableError(f"{MODELS_FET}: subcircuit sky130_fd_pr__{device} not found")
+        raise TableError(f"the kit's FET models hold no subcircuit sky130_fd_pr__{device}")
     return match.group(0)
 
 
@@ -334,12 +335,13 @@ def geometry_factor(expression, width, length):
 def mismatch_coefficient(device, width, length):
     """Returns (A_vt in V*um, factor) so that sigma = A_vt*factor/sqrt(W*L*mult)."""
     name = f"sw_mm_vth0_sky130_fd_pr__{device}"
-    match = re.search(rf"\b{name}\s*=\s*([0-9.eE+\-]+)", MODELS_GLOBAL.read_text())
+    models_global = continuous_models("models_global.spice")
+    match = re.search(rf"\b{name}\s*=\s*([0-9.eE+\-]+)", models_global.read_text())
     if not match:
-        raise TableError(f"{MODELS_GLOBAL}: {name} not found")
+        raise TableError(f"{models_global}: {name} not found")
     coefficient = float(match.group(1))
 
-    block = subckt_block(device, MODELS_FET.read_text())
+    block = subckt_block(device, continuous_models("models_fet.spice").read_text())
     delvto = re.search(r"^\+\s*delvto\s*=\s*\{(.*)\}", block, re.MULTILINE)
     if not delvto:
         raise TableError(f"sky130_fd_pr__{device}: no delvto line")
@@ -377,6 +379,7 @@ def vth_sigma(device, width, length, mult=1):
 
 # COMMANDS
 def build(root=BUILD, jobs=MAX_JOBS):
+    model_library()  # a missing kit stops the build before any sweep starts
     corners = load_corners()
     tasks = [(device, corner) for corner in corners.values() for device in DEVICES]
     start = time.monotonic()
@@ -494,7 +497,7 @@ def main(argv=None):
             summary(args)
         else:
             sigma(args)
-    except TableError as error:
+    except (TableError, KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

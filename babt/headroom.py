@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from babt.kit import KitError, cell_netlist, model_library
 from babt.ngspice import errors as ngspice_errors
 
 # SETUP
@@ -18,14 +19,13 @@ LIMITS_FILE = ROOT / "signoff" / "babt.limits.toml"
 BUILD = ROOT / "build" / "headroom"
 DOC = ROOT / "doc" / "headroom.rst"
 STATIC_BENCH = ROOT / "benches" / "babt_static.spice"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A")
-COMBINED = KIT / "libs.tech" / "combined"
-CELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+ORIGIN = "``make headroom`` (``python3 -m babt.headroom``)"
 
-CORNER_NAMES = ("tt", "ss_cold", "ff_hot")
+CORNER_NAMES = ("tt", "ss_cold", "ff_hot", "fs_hot")
 INPUTS = (0.3, 0.75)  # V on channel 3
 FORCED_CURRENT = 50e-6  # A drawn out of the pad for the output switch's R_on
 MAX_JOBS = 3
+BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 TIMEOUT = 600  # s per ngspice run
 
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
@@ -40,6 +40,8 @@ PROBES = {
     "dfb": f"v({BUFFER}.dfb)",
     "y": f"v({BUFFER}.y)",
     "vdd1": f"v({BUFFER}.vdd1)",
+    "g": f"v({BUFFER}.g)",
+    "g5": f"v({BUFFER}.g5)",
     "ia": f"v({CORE}.ia)",
     "ib": f"v({CORE}.ib)",
     "out": f"v({PATH}.out)",
@@ -62,6 +64,8 @@ COLUMNS = (
     ("cascode_fb", "cascode VSD fb", "V", 1, 3),
     ("ia", "V(ia)", "V", 1, 3),
     ("ib", "V(ib)", "V", 1, 3),
+    ("g", "V(g)", "V", 1, 3),
+    ("g5", "V(g5)", "V", 1, 3),
     ("sink", "sink VDS", "V", 1, 3),
     ("tail", "tail VSD", "V", 1, 3),
     ("header", "header VSD", "V", 1, 3),
@@ -71,8 +75,8 @@ COLUMNS = (
     ("mux_ron", "mux R_on", "ohm", 1, 0),
     ("offset", "offset", "mV", 1e3, 2),
 )
-VOLTAGE_TABLE = COLUMNS[:10]
-SWITCH_TABLE = COLUMNS[10:]
+VOLTAGE_TABLE = COLUMNS[:12]
+SWITCH_TABLE = COLUMNS[12:]
 
 
 @dataclass(frozen=True)
@@ -81,19 +85,31 @@ class Limit:
     sense: str  # "min" or "max"
     value: float
     text: str
-    corners: tuple = CORNER_NAMES
+    corners: tuple = None  # every corner
+    thermal: bool = False  # value counts kT/q at the point's temperature
 
-    def misses(self, corner, value):
-        if corner not in self.corners:
+    def bound(self, temp=None):
+        if not self.thermal:
+            return self.value
+        if temp is None or not math.isfinite(temp) or temp <= -273.15:
+            raise HeadroomError(f"the limit on {self.key} needs the point's temperature, not {temp}")
+        return self.value * BOLTZMANN_OVER_Q * (temp + 273.15)
+
+    def misses(self, corner, value, temp=None):
+        if self.corners is not None and corner not in self.corners:
             return False
-        return value < self.value if self.sense == "min" else value > self.value
+        bound = self.bound(temp)
+        return value < bound if self.sense == "min" else value > bound
 
 
 LIMITS = (
     Limit("pair_in", "min", 0.12, ">= 0.12"),
     Limit("pair_fb", "min", 0.12, ">= 0.12"),
-    Limit("cascode_in", "min", 0.08, ">= 0.08"),
-    Limit("cascode_fb", "min", 0.08, ">= 0.08"),
+    Limit("cascode_in", "min", 0.1, ">= 0.1"),
+    Limit("cascode_fb", "min", 0.1, ">= 0.1"),
+    # weak-inversion saturation of the mirror, 0.137 V at 125 C
+    Limit("ia", "min", 4, ">= 4 kT/q", thermal=True),
+    Limit("ib", "min", 4, ">= 4 kT/q", thermal=True),
     Limit("sink", "min", 0.15, ">= 0.15"),
     Limit("tail_header", "min", 0.2, ">= 0.2"),
     Limit("header", "max", 0.02, "<= 0.02 (ss_cold)", ("ss_cold",)),
@@ -124,19 +140,20 @@ class Point:
     values: dict = None
     error: str = None
     seconds: float = 0.0
+    temp: float = None
 
 
-def load_corners(path=LIMITS_FILE):
+def load_corners(path=LIMITS_FILE, names=CORNER_NAMES):
     with open(path, "rb") as handle:
         limits = tomllib.load(handle)
     corners = {}
     for entry in limits.get("corner", []):
         corners[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]),
                                         entry.get("res", "typ"), entry.get("cap", "typ"), dict(entry.get("params", {})))
-    missing = [name for name in CORNER_NAMES if name not in corners]
-    if missing:
-        raise HeadroomError(f"{path}: corners {missing} not defined")
-    return {name: corners[name] for name in CORNER_NAMES}
+    missing = [name for name in names if name not in corners]
+    if missing or not names:
+        raise HeadroomError(f"{path}: corners {missing or names} not defined")
+    return {name: corners[name] for name in names}
 
 
 # MODELS
@@ -156,9 +173,10 @@ def section_lines(path, name):
     return lines
 
 
-def model_lines(corner, library=COMBINED / "sky130.lib.spice"):
+def model_lines(corner, library=None):
     """The kit's process section written out, with the passive corner swapped in, as the sign-off tool does.
     The kit's ss and ff sections carry nominal resistors and capacitors only."""
+    library = library or model_library()
     text = "\n".join(section_lines(library, corner.process))
     if corner.res != "typ" or corner.cap != "typ":
         if "res_nom" not in text or "res_typical__cap_typical" not in text:
@@ -180,7 +198,7 @@ def build_deck(corner, vin, folder=BUILD):
              *model_lines(corner),
              f".temp {corner.temp:g}",
              *[f".param {key}={value:g}" for key, value in params.items()],
-             f".include {CELLS}",
+             f".include {cell_netlist()}",
              f".include {os.path.relpath(STATIC_BENCH, folder)}",
              "",
              f"vch3 src3 0 {vin:g}",
@@ -249,7 +267,7 @@ def read_point(folder, name, log_text):
 def run_point(corner, vin, folder=BUILD):
     folder = Path(folder)
     name = point_name(corner.name, vin)
-    point = Point(corner.name, vin)
+    point = Point(corner.name, vin, temp=corner.temp)
     deck = folder / f"{name}.sp"
     deck.write_text(build_deck(corner, vin, folder))
     for step in STEPS:
@@ -308,6 +326,8 @@ def derive(zero, forced, vin, current):
         "cascode_fb": zero["dfb"] - zero["ia"],
         "ia": zero["ia"],
         "ib": zero["ib"],
+        "g": zero["g"],
+        "g5": zero["g5"],
         "sink": zero["y"],
         "tail": zero["vdd1"] - zero["cs"],
         "header": zero["vdd"] - zero["vdd1"],
@@ -327,7 +347,7 @@ def cell(point, key, heading, unit, scale, digits):
     value = point.values[key]
     text = f"{value * scale:.{digits}f}"
     for limit in LIMITS:
-        if limit.key == key and limit.misses(point.corner, value):
+        if limit.key == key and limit.misses(point.corner, value, point.temp):
             text += " miss"
     return text
 
@@ -358,19 +378,21 @@ def miss_lines(points):
             continue
         for limit in LIMITS:
             value = point.values[limit.key]
-            if limit.misses(point.corner, value):
+            if limit.misses(point.corner, value, point.temp):
                 heading, unit, scale, digits = headings[limit.key]
+                bound = f"{limit.text}, {limit.bound(point.temp) * scale:.{digits}f}" if limit.thermal else limit.text
                 lines.append(f"- {point.corner} at {point.vin:g} V: {heading} is {value * scale:.{digits}f} {unit} "
-                             f"(limit {limit.text} {unit})")
+                             f"(limit {bound} {unit})")
     return lines
 
 
-def render(points, corners):
+def render(points, corners, origin=ORIGIN, folder=BUILD):
     lines = ["Operating-point headroom",
              "========================",
              "",
-             "Generated by ``make headroom`` (``python3 -m babt.headroom``) from ngspice operating points of the "
-             "schematic netlists in ``analog/`` in the testbench ``benches/babt_static.spice`` (decks in ``build/headroom/``).",
+             f"Generated by {origin} from ngspice operating points of the "
+             "schematic netlists in ``analog/`` in the testbench ``benches/babt_static.spice`` "
+             f"(decks in ``{os.path.relpath(Path(folder).resolve(), ROOT)}/``).",
              "",
              "The testbench holds channel 3 selected and the bus active at trim code 16. The source of channel 3 is held at "
              "the input voltage behind its 10 kohm, and the pad is loaded by the ESD pad and 12 pF. "
@@ -410,6 +432,7 @@ def render(points, corners):
               ""]
     lines += ["Each limit is the buffer's design target for that node. It is applied at both input voltages, "
               "although it binds only at the end of the range where the node is hardest pressed. "
+              "The mirror drains are held to 4 kT/q at the corner's own temperature, the edge of weak-inversion saturation. "
               "A cell that misses its limit is marked miss.", ""]
     misses = miss_lines(points)
     if misses:
@@ -422,19 +445,22 @@ def render(points, corners):
     return "\n".join(lines)
 
 
-def build(folder=BUILD, doc=DOC, jobs=MAX_JOBS):
+def build(folder=BUILD, doc=DOC, jobs=MAX_JOBS, corners=None, origin=ORIGIN):
+    """Points of the corners {name: Corner} (by default the sign-off corners) and the table written to doc."""
+    corners = corners or load_corners()
+    model_library()
+    cell_netlist()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    corners = load_corners()
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(run_point, corners[name], vin, folder) for name in CORNER_NAMES for vin in INPUTS]
+        futures = [pool.submit(run_point, corner, vin, folder) for corner in corners.values() for vin in INPUTS]
         points = [future.result() for future in futures]
     elapsed = time.monotonic() - start
     doc = Path(doc)
     doc.parent.mkdir(parents=True, exist_ok=True)
-    doc.write_text(render(points, corners))
+    doc.write_text(render(points, corners, origin, folder))
     return points, elapsed
 
 
@@ -442,10 +468,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m babt.headroom")
     parser.add_argument("--build", type=Path, default=BUILD)
     parser.add_argument("--doc", type=Path, default=DOC)
+    parser.add_argument("--limits", type=Path, default=LIMITS_FILE, help="TOML file whose [[corner]] entries are read")
+    parser.add_argument("--corners", default=",".join(CORNER_NAMES), help="names, with commas between them")
+    parser.add_argument("--jobs", type=int, default=MAX_JOBS)
+    argv = sys.argv[1:] if argv is None else argv
     args = parser.parse_args(argv)
+    origin = ORIGIN if not argv else f"``python3 -m babt.headroom {' '.join(argv)}``"
     try:
-        points, elapsed = build(args.build, args.doc)
-    except HeadroomError as error:
+        corners = load_corners(args.limits, [name for name in args.corners.split(",") if name])
+        points, elapsed = build(args.build, args.doc, args.jobs, corners, origin)
+    except (HeadroomError, KitError, OSError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for point in points:

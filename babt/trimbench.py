@@ -1,10 +1,12 @@
 import math
+import numbers
 import os
 import re
 import sys
 import time
 from pathlib import Path
 
+from babt.kit import KitError, cell_netlist
 from babt.ngspice import NgspiceError, Session
 from babt.trim import CODES, VIN, TrimError, search
 
@@ -122,9 +124,7 @@ def kit_cells(names):
     wanted = {name for name in names if name.startswith("sky130_fd_sc_hd__")}
     if not wanted:
         return []
-    if not os.environ.get("PDK_ROOT"):
-        raise BenchError(f"PDK_ROOT is not set, so {', '.join(sorted(wanted))} can't be found")
-    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    library = cell_netlist()
     lines = read_deck(library)
     found = subcircuits(lines)
     if wanted - found:
@@ -180,6 +180,18 @@ def offset_mv(pad, vin=VIN):
     if not math.isfinite(pad):
         raise BenchError(f"the pad reads {pad}")
     return abs(pad - vin) * 1e3
+
+
+def range_ends(readings, vin=VIN, codes=CODES):
+    """Signed Vpad - Vin (mV) at the first and last code, and the mean step from one to the other (mV a code)."""
+    first, last = 0, codes - 1
+    for code in (first, last):
+        volts = readings.get(code)
+        if isinstance(volts, bool) or not isinstance(volts, numbers.Real) or not math.isfinite(volts):
+            raise BenchError(f"code {code} reads {volts!r}, not a pad voltage")
+    return {f"code{first}_mv": (readings[first] - vin) * 1e3,
+            f"code{last}_mv": (readings[last] - vin) * 1e3,
+            "step_mv": (readings[last] - readings[first]) / (last - first) * 1e3}
 
 
 # SIMULATION
@@ -245,7 +257,8 @@ def corner_from_environment(environ=os.environ):
 
 
 def run(corner, fixture=FIXTURE):
-    """(code, readings, pad at the corner, bench) for one corner and mismatch sample."""
+    """(code, readings, ends, pad at the corner, bench) for one corner and mismatch sample, where
+    readings holds the search's codes and ends the first and last code, all at 25 C and 1.8 V."""
     lines = deck(corner["header"], corner["netlist"], fixture)
     (corner["folder"] / "trim.sp").write_text("\n".join(lines) + "\n.end\n")
     spice = Session()
@@ -255,12 +268,15 @@ def run(corner, fixture=FIXTURE):
         # TRIM AT 25 C, 1.8 V
         code, readings = search(lambda codes: {c: bench.operate(c, TRIM_SUPPLIES, TRIM_TEMP) for c in codes}, VIN)
 
+        # ENDS OF THE RANGE
+        ends = {c: readings[c] if c in readings else bench.operate(c, TRIM_SUPPLIES, TRIM_TEMP) for c in (0, CODES - 1)}
+
         # A reset that drew the mismatch afresh would move this reading by millivolts.
         check_repeat(code, readings[code], bench.operate(code, TRIM_SUPPLIES, TRIM_TEMP))
 
         # OFFSET AT THE CORNER
         pad = bench.operate(code, corner["supplies"], corner["temp"])
-        return code, readings, pad, bench
+        return code, readings, ends, pad, bench
     finally:
         (corner["folder"] / "trim.log").write_text("\n".join(spice.log) + "\n")
         spice.close()
@@ -270,14 +286,17 @@ def main():
     start = time.process_time()
     try:
         corner = corner_from_environment()
-        code, readings, pad, bench = run(corner)
+        code, readings, ends, pad, bench = run(corner)
         offset = offset_mv(pad)
-    except (BenchError, NgspiceError, TrimError, OSError) as error:
+        range_figures = range_ends(ends)
+    except (BenchError, KitError, NgspiceError, TrimError, OSError) as error:
         print(f"trim bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     print(f"offset_mv = {offset:.6g}")
     print(f"code = {code}")
     print(f"reads = {len(readings)}")
+    for name, value in range_figures.items():
+        print(f"{name} = {value:.6g}")
     print(f"{corner['name']}: pad {pad:.7f} V at code {code}; read at 25 C: "
           + ", ".join(f"{c}: {(v - VIN) * 1e3:+.3f} mV" for c, v in readings.items()), file=sys.stderr)
     print(f"{bench.points} operating points, {bench.fallbacks} by transient fallback, "

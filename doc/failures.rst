@@ -45,12 +45,14 @@ every bench. The benches use ``benches/esd_pad.spice``, the same cell with the d
 
 Input headroom at ff_hot, 0.3 V
 -------------------------------
-At ff_hot the pfet_01v8_lvt pair needs only 0.12 V of VSG at 20 uA, while the
-nfet_01v8_lvt second stage needs about 0.42 V on its gate (ib). The pair and the input-side
-cascode must share CS minus V(ib), which is Vin + 0.12 - 0.42 V, so at 0.3 V input they have
-nothing left, and they need about 0.2 V. The headroom table shows 16 mV across that cascode
-and 42.7 mV of offset. The gain error at ff_hot is 15.3 %, and the function bench fails its
-reads at 0.30, 0.36 and 0.42 V there. The window cannot be opened by sizing:
+In the first circuit the pfet_01v8_lvt pair needed only 0.12 V of VSG at ff_hot, while the
+nfet_01v8_lvt second stage held its gate (ib) near 0.42 V. The pair and the input-side
+cascode shared CS minus V(ib), which is Vin + 0.12 - 0.42 V, so at 0.3 V input they had
+nothing left. The headroom table showed 16 mV across that cascode and 42.7 mV of offset,
+the gain error at ff_hot was 15.3 %, and the function bench failed its reads at 0.30, 0.36
+and 0.42 V there. At fs_hot (fast pfet, slow nfet, hot, res high) the same netlists gave
+35.7 % of gain error, 41.0 dB of PSRR, function 6 of 10 and 3.2 to 4.4 mV of offset after
+trim. Sizing a plain mirror cannot open the window:
 
 - The pair's VSG would have to rise to about 0.35 V at ff_hot, but its spread from ss_cold
   to ff_hot is 0.46 to 0.53 V at every density that leaves the pair in saturation, and
@@ -58,7 +60,58 @@ reads at 0.30, 0.36 and 0.42 V there. The window cannot be opened by sizing:
 - Bringing V(ib) down to 0.22 V would need the nfet_01v8_lvt at about 0.004 uA/um, which is
   a 100 mm wide second stage.
 
-This is left open. The rows that it moves are listed as unmet in ``signoff/pending``.
+The mirror's gates and the second stage's gate now sit a level shift above their drains
+(Ils through a res_high_po, bypassed by a MIM capacitor), so the mirror drains sit 0.23 to
+0.30 V below the mirror's VGS. The next three notes are the attempts that led to the
+present sizing. Schematic runs of each bench at tt, ss_cold, ff_hot and fs_hot then gave
+gain error 0.07 to 0.19 %, PSRR 66.7 dB or more and function 10 of 10 at every corner.
+
+Level shift, first sizing: bottom met, top and margin missed
+------------------------------------------------------------
+Pair W 80 (0.44 uA/um), cascodes W 420, shifts of 4 uA through 34 kohm with 1.8 pF, second
+stage W 1160 at 250 uA. The headroom table at fs_hot, 0.3 V gave 59 mV across each cascode,
+because the shift (0.17 V) was smaller than the window needs. Raising Ils by 1.5 times met
+the bottom (0.11 V), but at ss_cold, 0.75 V the tail and header kept only 0.162 V (limit
+0.2 V), and the tail's current fell 2 % from 0.6 to 0.75 V. With the pair widened to W 120
+the top reached 0.186 V and the bottom fell back to 0.098 V. The pair's VSG falls by about
+0.55 V from ss_cold at 0.75 V to fs_hot at 0.3 V, and every millivolt given to one end is
+taken from the other.
+
+Level shift, second sizing: phase margin 50 degrees at ff_hot
+-------------------------------------------------------------
+Pair W 140, second stage W 960, bypass capacitors of 1.8 pF. The loop bench at ff_hot,
+0.75 V, 15 pF read 50.1 degrees (limit 55). The bypass capacitor and the second stage's gate
+(about 3 pF) form a divider at high frequency, so g5 carried only about 0.4 of the signal at
+ib and the second pole fell to about 15 MHz. Both bypass capacitors are now 64 by 64 um
+(about 8 pF). The same bench then read 60.1 degrees, and the settling time fell from 247 ns to
+147 ns at fs_hot, because the doublet's tail is smaller.
+
+Level shift, third sizing: the window's ends traded against each other
+----------------------------------------------------------------------
+Pair W 160 (0.19 uA/um) brought the top at ss_cold to 0.204 V, but with cascodes of W 480
+the pair's VDS rose to 0.175 V at fs_hot and the cascodes kept 0.087 V. The pair's VDS is IR
+plus the replica diode's VSG less the cascode's, so the cascodes were made a little denser
+than the replica (W 360) and IR was trimmed to 13.7 kohm. The final table has every limit
+met, with at most a few millivolts to spare at fs_hot (cascodes 0.100 V at 0.3 V, mirror
+drains 0.141 V at 0.75 V) and at ss_cold (pair VDS 0.120 V at 0.3 V, tail and header
+0.203 V at 0.75 V). These margins are thin. Mismatch moves them by a few millivolts, so the
+20-seed offset run and the gain error at fs_hot are the figures to watch.
+
+Resistor level shift at the process crossings
+---------------------------------------------
+The third sizing met every row at the four sign-off corners, but its shift was Ils through a
+res_high_po, so Vls followed the resistor corner while the mirror's VGS follows the nfet
+corner. At fast nfet, 125 C, res high (sf, 1.62 V) the mirror drains fell to 0.04 to 0.06 V.
+There the 20-seed trim run gave up to 28.7 mV of offset after trim (27 of 60 samples over
+3 mV at the three crossings run) and 2.5 % of gain error. At fs, 125 C, res low the cascodes
+kept 0.083 V at 0.3 V. No choice of Ils and Rls serves both, because slow-nfet corners need
+about 0.29 V of shift and fast-nfet corners at most 0.25 V, whatever the resistor does.
+Each shift is now a diode-connected nfet_01v8_lvt of the mirror's type and length at about
+25 times lower density. The mirror drains then sit at the difference of two VGS of the same
+device, about n kT/q ln 25 plus body effect, so 0.135 to 0.141 V at every 125 C corner and
+crossing, 0.11 V at tt and 0.09 V at -40 C. The loop lost some phase with the faster shift
+(55.4 degrees at ff_hot, 0.75 V, 15 pF, and 53.8 degrees at fs, 125 C, res low in an
+independent model), so the nulling resistor was lengthened from 1 to 3 um (about 1.3 kohm).
 
 Output switch over 60 ohm at ss_cold
 ------------------------------------

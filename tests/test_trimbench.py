@@ -6,9 +6,10 @@ from pathlib import Path
 
 import pytest
 
+from babt import trimbench
 from babt.ngspice import NgspiceError
 from babt.trimbench import (BenchError, analysis_temperature, check_levels, check_repeat, corner_from_environment,
-                            deck, instantiated, kit_cells, offset_mv, run, shifter_levels, subcircuits,
+                            deck, instantiated, kit_cells, offset_mv, range_ends, run, shifter_levels, subcircuits,
                             without_subcircuits)
 
 ROOT = Path(__file__).parent.parent
@@ -104,6 +105,30 @@ def test_offset_both_signs():
     assert offset_mv(0.6) == 0.0
     with pytest.raises(BenchError):
         offset_mv(math.nan)
+
+
+# ENDS OF THE RANGE
+
+def test_range_ends_known_answer():
+    figures = range_ends({0: 0.5907, 16: 0.6003, 31: 0.6093})
+    assert figures["code0_mv"] == pytest.approx(-9.3, abs=1e-9)
+    assert figures["code31_mv"] == pytest.approx(9.3, abs=1e-9)
+    assert figures["step_mv"] == pytest.approx(0.6, abs=1e-9)
+
+
+def test_range_ends_inverted_trim():
+    figures = range_ends({31: 0.5950, 0: 0.6136})
+    assert figures["code0_mv"] == pytest.approx(13.6, abs=1e-9)
+    assert figures["code31_mv"] == pytest.approx(-5.0, abs=1e-9)
+    assert figures["step_mv"] == pytest.approx(-0.6, abs=1e-9)
+    assert figures == range_ends({0: 0.6136, 31: 0.5950})
+
+
+@pytest.mark.parametrize("readings", [{0: 0.59}, {31: 0.61}, {}, {0: math.nan, 31: 0.61}, {0: 0.59, 31: "0.61"},
+                                      {0: 0.59, 31: None}, {0: True, 31: 0.61}])
+def test_range_ends_missing_or_garbled_fails(readings):
+    with pytest.raises(BenchError, match="not a pad voltage"):
+        range_ends(readings)
 
 
 # DECK ASSEMBLY
@@ -233,7 +258,7 @@ def stand_in(folder, metastable=None):
 
 
 def test_stand_in_known_answer(tmp_path):
-    code, readings, pad, bench = run(stand_in(tmp_path), tmp_path / "fixture.spice")
+    code, readings, ends, pad, bench = run(stand_in(tmp_path), tmp_path / "fixture.spice")
     best = min(range(32), key=lambda c: abs(OFFSET + STEP * (c - 15.5) + drift(25)))
     assert best == 19
     assert code == best
@@ -245,6 +270,40 @@ def test_stand_in_known_answer(tmp_path):
     assert offset_mv(pad) == pytest.approx(2.03, abs=1e-6)
     assert bench.points == len(readings) + 2
     assert (tmp_path / "trim.log").read_text().count("Doing analysis at TEMP = 25.000000") == len(readings) + 1
+    # the search read both ends, and they are reused
+    assert ends == {0: readings[0], 31: readings[31]}
+    figures = range_ends(ends)
+    assert figures["code0_mv"] == pytest.approx(-3.03 - 9.3 + 0.96, abs=1e-6)
+    assert figures["code31_mv"] == pytest.approx(-3.03 + 9.3 + 0.96, abs=1e-6)
+    assert figures["step_mv"] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_stand_in_ends_read_when_the_search_skips_them(tmp_path, monkeypatch):
+    def middle_only(read, vin):
+        readings = read([18, 19, 20])
+        return 19, readings
+
+    monkeypatch.setattr(trimbench, "search", middle_only)
+    code, readings, ends, pad, bench = run(stand_in(tmp_path), tmp_path / "fixture.spice")
+    assert sorted(readings) == [18, 19, 20]
+    assert bench.points == 3 + 2 + 2
+    assert ends[0] == pytest.approx(0.6 + OFFSET - 15.5 * STEP + drift(25), abs=1e-9)
+    assert ends[31] == pytest.approx(0.6 + OFFSET + 15.5 * STEP + drift(25), abs=1e-9)
+
+
+def test_command_prints_range_figures(tmp_path, monkeypatch, capsys):
+    stand_in(tmp_path)
+    for name, value in corner_environment(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    whole_run = trimbench.run
+    monkeypatch.setattr(trimbench, "run", lambda corner: whole_run(corner, tmp_path / "fixture.spice"))
+    assert trimbench.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(figures) == {"offset_mv", "code", "reads", "code0_mv", "code31_mv", "step_mv"}
+    assert float(figures["code0_mv"]) == pytest.approx(-11.37, abs=1e-4)
+    assert float(figures["code31_mv"]) == pytest.approx(7.23, abs=1e-4)
+    assert float(figures["step_mv"]) == pytest.approx(0.6, abs=1e-4)
+    assert figures["code"] == "19"
 
 
 def test_stand_in_metastable_shifter_fails(tmp_path):
