@@ -36,7 +36,10 @@ def load(path, columns):
 # STATIC BENCHES
 
 def dcsweep(folder):
-    vin, (vout,) = load(folder / "dcsweep.dat", 1)
+    """The ramp's input and pad columns; the time scale only orders them."""
+    _, (vin, vout) = load(folder / "dcsweep.dat", 2)
+    if not np.all(np.diff(vin) > 0):
+        raise PostError(f"{folder / 'dcsweep.dat'}: the input does not rise at every point")
     return {"gain_error_pct": 100 * measure.gain_error_rms(vin, vout, 0.3, 0.75)}
 
 

@@ -47,10 +47,27 @@ def test_load_refuses_wrong_column_count(tmp_path):
 
 # BENCH FIGURES
 
+def ramp(gain):
+    time = np.arange(10e-6, 462.5e-6, 1e-6)
+    vin = 0.299 + (time - 10e-6) * 1e3
+    return time, vin, gain * vin + 0.002
+
+
 def test_dcsweep_known_gain(tmp_path):
-    vin = np.arange(0.299, 0.7515, 0.001)
-    write(tmp_path / "dcsweep.dat", vin, 0.995 * vin + 0.002)
+    write(tmp_path / "dcsweep.dat", *ramp(0.995))
     assert post.dcsweep(tmp_path)["gain_error_pct"] == pytest.approx(0.5, rel=1e-3)
+    write(tmp_path / "dcsweep.dat", *ramp(1.01))
+    assert post.dcsweep(tmp_path)["gain_error_pct"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_dcsweep_refuses_a_falling_input_and_one_vector(tmp_path):
+    time, vin, vout = ramp(0.995)
+    write(tmp_path / "dcsweep.dat", time, vin[::-1], vout[::-1])
+    with pytest.raises(post.PostError):
+        post.dcsweep(tmp_path)
+    write(tmp_path / "dcsweep.dat", time, vout)
+    with pytest.raises(post.PostError):
+        post.dcsweep(tmp_path)
 
 
 def test_ac_single_pole(tmp_path):
