@@ -19,13 +19,13 @@ vch6 src6 0 0.5
 vch7 src7 0 0.5
 
 * CONTROL
-* the logic's inputs follow vccd; en on channel 3 is taken at 3.01 us
+* the logic's inputs follow vccd; en on channel 3 at trim code 16 is taken at 3.01 us
 vrst rst_n 0 pwl(0 0 2.5u 0 2.5002u {vccd} 8u {vccd} 8.1u 0)
 ven en 0 pwl(0 0 3u 0 3.0002u {vccd} 8u {vccd} 8.1u 0)
 vsel2 sel2 0 0
 vsel1 sel1 0 pwl(0 0 2.5u 0 2.5002u {vccd} 8u {vccd} 8.1u 0)
 vsel0 sel0 0 pwl(0 0 2.5u 0 2.5002u {vccd} 8u {vccd} 8.1u 0)
-vtc4 tc4 0 0
+vtc4 tc4 0 pwl(0 0 2.5u 0 2.5002u {vccd} 8u {vccd} 8.1u 0)
 vtc3 tc3 0 0
 vtc2 tc2 0 0
 vtc1 tc1 0 0

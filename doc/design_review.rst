@@ -5,8 +5,9 @@ The plan was reviewed twice before any circuit was built. The first review worke
 headroom, loop, trim and sequencing cases by hand from the kit's model cards. The second
 read the plan against the specification and raised three more cases (S1 to S3). The table
 keeps every case that held, what the design does about it, and the run that covers it.
-Figures in the last column come from schematic runs at tt unless a corner is named, and
-``doc/headroom.rst`` holds the operating points.
+Figures in the last column of this first table come from schematic runs of the first circuit
+at tt unless a corner is named. R1 and S1 were closed later by the level-shifted buffer and
+the drawn core, whose review follows the table.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +24,9 @@ Figures in the last column come from schematic runs at tt unless a corner is nam
      - blocks gain_error, bandwidth, phase_margin and psrr at 0.3 V, ff_hot
      - Mirror and second stage moved to low density, IR set to 0.15 V. The planned
        V(ia) of 0.22 V at ff_hot cannot be reached: nfet_01v8_lvt needs 0.33 V at
-       0.1 uA/um there. Still open, with V(ia) 0.354 V and 42.7 mV of offset at that point.
-     - ``make headroom`` at ff_hot, 0.3 V; dcsweep, ac, loop and psrr at ff_hot (pending rows)
+       0.1 uA/um there. This left V(ia) at 0.354 V and 42.7 mV of offset at that point,
+       and was closed by the level-shifted mirror (L0 to L3, D1 below).
+     - ``make headroom`` at ff_hot, 0.3 V; dcsweep, ac, loop and psrr at ff_hot
    * - R2
      - Replica sink below 150 mV at 0.3 V input, ss_cold, res high
      - blocks the 150 mV sizing rule
@@ -69,9 +71,10 @@ Figures in the last column come from schematic runs at tt unless a corner is nam
      - Offset, bandwidth and phase margin are specified on the extracted core, while the
        configuration of kind models judges schematics
      - blocks a release
-     - Not built yet. The core's layout and a configuration of kind analog with these
-       three rows on the extracted core are pending.
-     - pending rows in ``signoff/pending``
+     - The core is drawn by ``layout/babt_core.py``. A configuration of kind analog,
+       ``signoff/babt_core.toml``, holds the three rows on the extracted core in the whole
+       signal path, and ``signoff/babt.toml`` simulates that extraction in every row.
+     - core sign-off: DRC, LVS and the three rows at every corner
    * - S2
      - vccd falls while the bus is active: the weak pull-up raises pd but nothing discharges
        pd_b, so gated enables stay on
@@ -86,3 +89,126 @@ Figures in the last column come from schematic runs at tt unless a corner is nam
      - The function bench forces 0.3 V and then 0.75 V on the pad through 10 kohm after
        reset and after power-down. A pad more than 10 mV off (1 uA of leakage) fails.
      - function at every corner, releases 1 to 4
+
+Review of the level-shifted buffer
+----------------------------------
+
+The first circuit missed its rows at the bottom of the input range at ff_hot and fs_hot
+(R1). The plan's buffer was changed to a mirror and second stage whose gates sit a level
+shift above their drains, and that change was reviewed by hand before sizing (L0 to L3).
+Our own sizing was then reviewed twice, each time by a reviewer given only the
+specification and the changed buffer section, who worked the worst corners with small
+ngspice decks of their own. The first review (D1 to D5) was of a shift made by a current
+through a res_high_po. Its D1 led to the present shift, a weakly inverted nfet_01v8_lvt
+diode, which the second review (E1 to E3) examined.
+
+Figures in the last column name their run. "Sign-off" is ``signoff run signoff/babt.toml``,
+which simulates the extracted core with the other blocks as schematics, and "core sign-off"
+is ``signoff run signoff/babt_core.toml``. ``make headroom`` and ``make crossings`` write
+``doc/headroom.rst`` and ``doc/crossings.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 10 30 31
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - L0
+     - Fast pfet with slow nfet, hot, is the bottom of the input window, and no corner
+       covered it. The first circuit there gave 3.2 to 4.4 mV of offset after trim, 35.7 %
+       of gain error, 41.0 dB of PSRR and function 6 of 10.
+     - blocks offset, gain_error, psrr and function
+     - Corner fs_hot (fs, 1.62 V, 125 C, res and cap high) in both locked limits files;
+       every row runs there
+     - sign-off at fs_hot: {L0_FIG}
+   * - L1
+     - A shift of 0.15 V does not open the window at ff_hot, res low, and V(ib) above V(ia)
+       crushes the input-side cascode
+     - blocks the cascodes' headroom at 0.3 V
+     - Shift of 0.24 to 0.46 V that follows the mirror's own VGS, V(ib) within 6 mV of V(ia),
+       cascodes at least 0.1 V
+     - ``make headroom``: {L1_FIG}
+   * - L2
+     - The shift's RC makes start-up slow and leaves a settling tail
+     - blocks start-up sized for the first circuit, costs settling margin
+     - The shift device's 1/gm (about 13 kohm at 125 C) charges 8 pF bypass capacitors in
+       well under a microsecond. The start-up bench reads a 0.3 V channel, and ready stays at
+       5 us.
+     - sign-off: {L2_FIG}
+   * - L3
+     - The untrimmed spread and the trim range were not recounted
+     - costs margin, can leave seeds outside the range
+     - DAC unit at L 3 (about 0.17 uA), shift sources of 80 um2, pair of 80 um2 a side
+     - sign-off trim, 20 seeds a corner: {L3_FIG}
+   * - D1
+     - A resistor shift follows the resistor corner while the mirror's VGS follows the nfet
+       corner. At fast nfet, 125 C, res high the mirror drains fall to 0.04 to 0.09 V, and
+       offset after trim reaches 7 to 8 mV in the reviewer's model.
+     - blocks offset, gain_error and bandwidth at that crossing
+     - The shift is now a diode-connected nfet_01v8_lvt of the mirror's type and length at
+       about 25 times lower density, so V(ia) is about n kT/q ln 25 plus body effect at every
+       process and resistor corner. The reviewer's other fix, a resistor-referenced Ils,
+       would scale V(ia) with the mirror's VGS, which leaves no window between slow-nfet and
+       fast-nfet corners.
+     - Our run of the resistor shift at sf, 125 C, res high: 28.7 mV of offset after trim and
+       2.5 % of gain error. With the nfet shift, ``make headroom`` at every corner and the
+       crossings table: {D1_FIG}
+   * - D2
+     - Phase margin 49 degrees at ff_hot, 15 pF, 0.75 V with 1.8 pF bypass capacitors,
+       because the bypass and the second stage's gate form a divider
+     - blocks phase_margin
+     - Bypass capacitors of 64 by 64 um (about 8 pF) and a 3 um nulling resistor
+     - sign-off loop at every corner, 2 to 15 pF: {D2_FIG}
+   * - D3
+     - The cascode and mirror-drain margins at fs_hot are a few millivolts, and a 2.5 sigma
+       seed takes them under their targets
+     - costs margin
+     - No fix. The window's two ends trade against each other (see the design failures).
+       The rows that these margins serve are met on all 20 seeds.
+     - sign-off trim at fs_hot, 20 seeds, and gain error at fs_hot: {D3_FIG}
+   * - D4
+     - The plan's currents differ from the kit's devices (shift source, DAC unit 0.168 uA,
+       step up to 0.87 mV in the reviewer's model)
+     - minor
+     - Currents restated from our own operating points. The step is printed by the trim
+       bench at every corner.
+     - sign-off trim, step_mv: {D4_FIG}
+   * - D5
+     - Tail and header keep 0.155 to 0.159 V at 0.75 V at sf, -40 C, 1.62 V, under the 0.2 V
+       target
+     - minor, no row fails there
+     - Listed as a crossing miss. Lowering the pair's VSG further costs the bottom of the
+       window at fs_hot.
+     - ``make crossings`` headroom table (sf is not among its crossings; reviewer's run and
+       ours of the same case give 0.150 to 0.159 V)
+   * - E1
+     - Phase margin 53.8 degrees at fs, 125 C, 1.62 V, res and cap low, 0.75 V, 15 pF, and
+       55.0 to 55.7 degrees at ff_hot, because g5 carries only about 0.75 of ib's signal near
+       unity gain and the 1 um nulling resistor is too small
+     - blocks phase_margin at a crossing
+     - Nulling resistor lengthened to 3 um (about 1.3 kohm)
+     - ``make crossings`` loop at 15 pF: {E1_FIG}
+   * - E2
+     - Several of the plan's window targets are missed in the reviewer's own model, and a
+       2.5 sigma seed lowers the fs_hot cascode to about 0.082 V
+     - minor, no row fails
+     - Targets kept, with the mirror drains held to 4 kT/q. Our table meets them at every
+       corner without mismatch, with the margins that the design failures note gives.
+     - ``make headroom``, and the 20-seed offset at fs_hot
+   * - E3
+     - The first stage has about 20 dB of gain, because the mirror runs at 0.09 to 0.14 V
+       of VDS, so the untrimmed offset follows V(ib) - V(ia)
+     - costs margin
+     - No change. A denser second stage to centre V(ib) on V(ia) would load g5 and cost the
+       phase margin of E1. The loop gain at 10 kHz still gives the PSRR and gain error rows
+       their margin, and the systematic part is trimmed.
+     - sign-off psrr and gain_error: {E3_FIG}
+
+Checked by the reviewers with no fault found: settling (101 to 209 ns, tails under 0.04 mV at
+500 ns), start-up out of power-down (0.7 to 1.9 us) with no second state of the shift, noise
+(67 to 102 uV), PSRR, power-down and active current, the replica sink, and the mismatch of
+the shift devices and sources. Note that this kit's ``fs`` section is slow nfet and fast pfet,
+as the corner fs_hot means it.

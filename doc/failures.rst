@@ -113,6 +113,14 @@ crossing, 0.11 V at tt and 0.09 V at -40 C. The loop lost some phase with the fa
 (55.4 degrees at ff_hot, 0.75 V, 15 pF, and 53.8 degrees at fs, 125 C, res low in an
 independent model), so the nulling resistor was lengthened from 1 to 3 um (about 1.3 kohm).
 
+Power-off bench read at trim code 0
+-----------------------------------
+With the wider trim range the power-off bench, which held trim code 0, read its active
+channel 11.2 mV low at ff_hot and fs_hot, and failed that one check (9 of 10). Code 0 is the
+end of the range, about 16 steps from the trimmed state, so the read measured the DAC and not
+the power-off behaviour. The bench now holds code 16, as every other bench does, and reads
+10 of 10 at every corner.
+
 Output switch over 60 ohm at ss_cold
 ------------------------------------
 The headroom table read 62 ohm for the 80 um switch at ss_cold, 0.75 V. Both devices were
