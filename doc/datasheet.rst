@@ -5,12 +5,15 @@ BABT copies one of eight internal nodes of a SKY130 die to an analog pad for the
 tester. A transmission-gate multiplexer of nfet_01v8_lvt and pfet_01v8_lvt devices picks the
 node, and a unity-gain buffer drives the pad through a series output switch. The feedback is
 sensed on the pad side of the switch, so the switch sits inside the loop and its resistance
-adds no error. The residual offset is removed by a five-bit current DAC in the buffer's
-mirror, trimmed once on the tester.
+adds no error. The buffer's mirror and second stage have their gates a level shift above
+their drains. Each shift is a weakly inverted nfet_01v8_lvt of the mirror's own type, so the
+mirror drains sit near 4 kT/q at every corner, and the bootstrapped cascodes keep their
+headroom down to 0.3 V of input. The residual offset is removed by a five-bit current DAC in
+the buffer's mirror, trimmed once on the tester.
 
-Every figure in this datasheet comes from the schematic netlists in the sign-off run
-``signoff run signoff/babt.toml`` unless another run is named. No layout is drawn yet, so no
-figure is extracted.
+Every figure in this datasheet comes from the sign-off run ``signoff run signoff/babt.toml``
+unless another run is named. In it the core (buffer and trim DAC) is simulated from its
+extracted layout and the other blocks from their schematics.
 
 Operating conditions
 --------------------
@@ -30,30 +33,37 @@ Clock                      50 MHz           sequencer
 Characteristics
 ---------------
 
-The worst corner is the worst of tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V,
-125 C).
+The corners are tt, ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V,
+125 C, res and cap low) and fs_hot (slow nfet, fast pfet, 1.62 V, 125 C, res and cap high).
 
-=================================  ===========  ==========  ==========  =======================
-Parameter                          Limit        tt          Worst       Where
-=================================  ===========  ==========  ==========  =======================
-Offset after trim, 20 seeds        <= 3 mV      0.247 mV    1.188 mV    ff_hot, seed 10
-Settling to 1 mV, 0.45 V step      <= 500 ns    121.7 ns    135.8 ns    ss_cold
-Gain error, 0.3 to 0.75 V          <= 1.0 %     0.470 %     15.3 %      ff_hot (missed)
--3 dB bandwidth, 12 pF             >= 10 MHz    17.6 MHz    15.1 MHz    ff_hot, 0.3 V
-Phase margin, 2 to 15 pF           >= 55 deg    66.7 deg    61.3 deg    ff_hot, 15 pF, 0.75 V
-PSRR at 10 kHz                     >= 50 dB     76.7 dB     49.3 dB     ff_hot, 0.3 V (missed)
-Start-up from power-down           <= 5 us      0.278 us    0.292 us    ss_cold
-Noise, 100 Hz to 10 MHz            <= 200 uV    68.0 uV     83.4 uV     ff_hot
-VDD current, active                <= 0.8 mA    0.553 mA                tt only
-VDD current, power-down            <= 2 uA                  0.019 uA    ff_hot only
-=================================  ===========  ==========  ==========  =======================
+=================================  ===========  ==========  ==========  ==========  ==========
+Parameter                          Limit        tt          ss_cold     ff_hot      fs_hot
+=================================  ===========  ==========  ==========  ==========  ==========
+Offset after trim, 20 seeds        <= 3 mV      0.311 mV    0.719 mV    0.737 mV    0.659 mV
+Settling to 1 mV, 0.45 V step      <= 500 ns    155 ns      137 ns      180 ns      191 ns
+Gain error, 0.3 to 0.75 V          <= 1.0 %     0.147 %     0.138 %     0.181 %     0.197 %
+-3 dB bandwidth, 12 pF             >= 10 MHz    20.9 MHz    36.6 MHz    17.8 MHz    14.6 MHz
+Phase margin, 2 to 15 pF           >= 55 deg    70.2 deg    74.6 deg    60.9 deg    70.9 deg
+PSRR at 10 kHz                     >= 50 dB     72.8 dB     64.4 dB     78.2 dB     69.4 dB
+Start-up, 0.3 V channel            <= 5 us      0.27 us     0.24 us     0.31 us     0.38 us
+Noise, 100 Hz to 10 MHz, total     <= 200 uV    65.1 uV     53.0 uV     81.0 uV     79.9 uV
+Noise, buffer alone                             50.7 uV     38.8 uV     65.9 uV     64.5 uV
+VDD current, active                <= 0.8 mA    0.396 mA
+VDD current, power-down            <= 2 uA                              0.023 uA
+=================================  ===========  ==========  ==========  ==========  ==========
 
-At ff_hot the buffer loses headroom at the bottom of the input range. The low-threshold pair
-needs only 0.12 V of gate drive there, while the second stage holds the mirror's output near
-0.42 V, so at 0.3 V input the input-side cascode is left with 16 mV (``make headroom``). The
-untrimmed pad error rises to 42.7 mV at 0.3 V, and the function bench reads the channels at
-0.30, 0.36 and 0.42 V more than 10 mV off, while its reads from 0.48 V up pass. This is an
-open item of the design.
+Each figure is the worst over the row's inputs and loads at that corner. The stretch noise
+row holds the total, which includes the 10 kohm source's own thermal noise (40.8 uV at tt).
+The buffer's figure is the same .noise run with that resistor made noiseless. The noise is
+an estimate from .noise, because ngspice's devices are silent in transient.
+
+Before trim, the offset at code 16 over the 20 seeds at tt has a mean of -0.40 mV and a
+sigma of 1.86 mV (-3.66 to +2.88 mV), read from the trim bench's readings at the codes
+nearest 16. The same seeds on the schematic netlists (``signoff sim signoff/babt.toml trim
+--schematic``) give a mean of +0.73 mV and a sigma of 2.61 mV. The extraction draws each
+finger as a device of its own with its own mismatch, while the schematic's multi-finger
+devices take one draw each, so the two spreads differ; the offset after trim is met on both
+(0.95 mV at worst on the schematic). The crossings that the four corners leave out are in ``doc/crossings.rst``.
 
 .. image:: plots/pad_error.png
 
@@ -116,14 +126,22 @@ lines in any order::
 
     python3 -m babt.trim tester_log.csv
 
-One DAC step is about 0.5 mV at the pad at tt. For seed 1 at tt, codes 0 and 31 read
--9.2 and +6.1 mV from 0.6 V, and code 19 is chosen with 0.24 mV left. The code is chosen at
+One DAC step is 0.61 to 0.63 mV at the pad at tt (0.59 to 0.67 mV over the corners). For
+seed 1 at tt, codes 0 and 31 read -13.53 and +5.75 mV from 0.6 V, and code 22 is chosen with
+0.19 mV left. Over the 20 seeds at every corner the chosen codes lie between 11 and 22, so
+every seed is reached with at least nine steps to spare at each end. The code is chosen at
 25 C and 1.8 V and held over the corners, so drift of the correction with temperature and
 supply is part of the offset row.
 
 Area
 ----
 
-The core is not drawn yet, so its area is not known. From the schematic netlists, the core's
-device gates cover about 2,900 um2 and its Miller capacitor 1,940 um2. The drawn area will be
-larger by wells, guard rings and wiring.
+The drawn core (buffer and trim DAC) is 32,904 um2, 178 by 185 um, from
+``signoff run signoff/babt_core.toml`` (``babt_core.area_um2``). Its three MIM capacitors
+(two bypass capacitors of 64 by 64 um and the Miller capacitor of 50 by 50 um) take a third
+of it. The bias, mux, output switch and fifteen level shifters are not drawn. Their
+schematics hold about 780 um2 of gates and resistors, and at the core's ratio of drawn area
+to device area (2.3) they would add about 1,800 um2. This is an estimate and not a drawn
+figure, and a low one, because small devices need more room each for taps and wiring.
+
+.. image:: plots/babt_core_layout.png

@@ -123,26 +123,26 @@ is ``signoff run signoff/babt_core.toml``. ``make headroom`` and ``make crossing
      - blocks offset, gain_error, psrr and function
      - Corner fs_hot (fs, 1.62 V, 125 C, res and cap high) in both locked limits files;
        every row runs there
-     - sign-off at fs_hot: {L0_FIG}
+     - sign-off at fs_hot: offset after trim 0.659 mV, gain error 0.197 %, PSRR 69.4 dB and function 10 of 10 there (extracted core)
    * - L1
      - A shift of 0.15 V does not open the window at ff_hot, res low, and V(ib) above V(ia)
        crushes the input-side cascode
      - blocks the cascodes' headroom at 0.3 V
      - Shift of 0.24 to 0.46 V that follows the mirror's own VGS, V(ib) within 6 mV of V(ia),
        cascodes at least 0.1 V
-     - ``make headroom``: {L1_FIG}
+     - ``make headroom``: cascodes 0.103 V at fs_hot, 0.3 V; mirror drains 0.139 V or more at 125 C; V(ib) within 6 mV of V(ia) (schematic)
    * - L2
      - The shift's RC makes start-up slow and leaves a settling tail
      - blocks start-up sized for the first circuit, costs settling margin
      - The shift device's 1/gm (about 13 kohm at 125 C) charges 8 pF bypass capacitors in
        well under a microsecond. The start-up bench reads a 0.3 V channel, and ready stays at
        5 us.
-     - sign-off: {L2_FIG}
+     - sign-off: start-up 0.24 to 0.38 us on a 0.3 V channel, settling 137 to 191 ns (extracted core)
    * - L3
      - The untrimmed spread and the trim range were not recounted
      - costs margin, can leave seeds outside the range
      - DAC unit at L 3 (about 0.17 uA), shift sources of 80 um2, pair of 80 um2 a side
-     - sign-off trim, 20 seeds a corner: {L3_FIG}
+     - sign-off trim, 20 seeds a corner: untrimmed sigma 1.83 to 1.92 mV, codes 11 to 22 of 0 to 31, step 0.59 to 0.67 mV (extracted core)
    * - D1
      - A resistor shift follows the resistor corner while the mirror's VGS follows the nfet
        corner. At fast nfet, 125 C, res high the mirror drains fall to 0.04 to 0.09 V, and
@@ -155,27 +155,27 @@ is ``signoff run signoff/babt_core.toml``. ``make headroom`` and ``make crossing
        fast-nfet corners.
      - Our run of the resistor shift at sf, 125 C, res high: 28.7 mV of offset after trim and
        2.5 % of gain error. With the nfet shift, ``make headroom`` at every corner and the
-       crossings table: {D1_FIG}
+       crossings table: mirror drains 0.139 to 0.146 V at ff_hot and fs_hot, and no mirror-drain miss at any crossing; gain error 0.158 to 0.208 % there (extracted core)
    * - D2
      - Phase margin 49 degrees at ff_hot, 15 pF, 0.75 V with 1.8 pF bypass capacitors,
        because the bypass and the second stage's gate form a divider
      - blocks phase_margin
      - Bypass capacitors of 64 by 64 um (about 8 pF) and a 3 um nulling resistor
-     - sign-off loop at every corner, 2 to 15 pF: {D2_FIG}
+     - sign-off loop at every corner, 2 to 15 pF: worst 60.9 degrees, at ff_hot, 15 pF, 0.75 V (extracted core)
    * - D3
      - The cascode and mirror-drain margins at fs_hot are a few millivolts, and a 2.5 sigma
        seed takes them under their targets
      - costs margin
      - No fix. The window's two ends trade against each other (see the design failures).
        The rows that these margins serve are met on all 20 seeds.
-     - sign-off trim at fs_hot, 20 seeds, and gain error at fs_hot: {D3_FIG}
+     - sign-off trim at fs_hot, 20 seeds, and gain error at fs_hot: worst offset 0.659 mV at fs_hot, gain error 0.197 % there (extracted core)
    * - D4
      - The plan's currents differ from the kit's devices (shift source, DAC unit 0.168 uA,
        step up to 0.87 mV in the reviewer's model)
      - minor
      - Currents restated from our own operating points. The step is printed by the trim
        bench at every corner.
-     - sign-off trim, step_mv: {D4_FIG}
+     - sign-off trim, step_mv: 0.59 to 0.67 mV at every corner (extracted core)
    * - D5
      - Tail and header keep 0.155 to 0.159 V at 0.75 V at sf, -40 C, 1.62 V, under the 0.2 V
        target
@@ -190,7 +190,7 @@ is ``signoff run signoff/babt_core.toml``. ``make headroom`` and ``make crossing
        unity gain and the 1 um nulling resistor is too small
      - blocks phase_margin at a crossing
      - Nulling resistor lengthened to 3 um (about 1.3 kohm)
-     - ``make crossings`` loop at 15 pF: {E1_FIG}
+     - ``make crossings`` loop at 15 pF: 58.0 degrees at fs, 125 C, res low, 0.75 V, and 60.3 degrees at ff, 125 C, 1.62 V (extracted core); the project row phase_margin_lowvdd holds the second case in sign-off
    * - E2
      - Several of the plan's window targets are missed in the reviewer's own model, and a
        2.5 sigma seed lowers the fs_hot cascode to about 0.082 V
@@ -205,7 +205,7 @@ is ``signoff run signoff/babt_core.toml``. ``make headroom`` and ``make crossing
      - No change. A denser second stage to centre V(ib) on V(ia) would load g5 and cost the
        phase margin of E1. The loop gain at 10 kHz still gives the PSRR and gain error rows
        their margin, and the systematic part is trimmed.
-     - sign-off psrr and gain_error: {E3_FIG}
+     - sign-off psrr and gain_error: PSRR 64.4 dB or more, gain error 0.197 % or less (extracted core)
 
 Checked by the reviewers with no fault found: settling (101 to 209 ns, tails under 0.04 mV at
 500 ns), start-up out of power-down (0.7 to 1.9 us) with no second state of the shift, noise

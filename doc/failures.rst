@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each note gives what failed, why, and what was changed. Runs are schematic runs at the
-corner named.
+corner named, unless a note names the extracted core.
 
 Bias locked up at power-up
 --------------------------
@@ -60,11 +60,11 @@ trim. Sizing a plain mirror cannot open the window:
 - Bringing V(ib) down to 0.22 V would need the nfet_01v8_lvt at about 0.004 uA/um, which is
   a 100 mm wide second stage.
 
-The mirror's gates and the second stage's gate now sit a level shift above their drains
-(Ils through a res_high_po, bypassed by a MIM capacitor), so the mirror drains sit 0.23 to
-0.30 V below the mirror's VGS. The next three notes are the attempts that led to the
-present sizing. Schematic runs of each bench at tt, ss_cold, ff_hot and fs_hot then gave
-gain error 0.07 to 0.19 %, PSRR 66.7 dB or more and function 10 of 10 at every corner.
+The mirror's gates and the second stage's gate now sit a level shift above their drains,
+so the mirror drains sit well below the mirror's VGS. The four notes that follow are the
+attempts that led to the present circuit. The sign-off run of the extracted core then gave
+gain error 0.14 to 0.20 %, PSRR 64.4 dB or more and function 10 of 10 at every corner,
+fs_hot included.
 
 Level shift, first sizing: bottom met, top and margin missed
 ------------------------------------------------------------

@@ -26,36 +26,48 @@ The bus works from 1.62 to 1.98 V and -40 to 125 C, over inputs of 0.3 to 0.75 V
 
 ## Results
 
-Every figure below comes from the schematic netlists, in the sign-off run
-`signoff run signoff/babt.toml` (kind models, SKY130 at tt, ss_cold and ff_hot). No layout
-is drawn yet, so nothing here is extracted.
+The figures below come from the sign-off runs of one commit: `signoff run signoff/babt.toml`
+(kind models) and `signoff run signoff/babt_core.toml` (kind analog), at tt, ss_cold,
+ff_hot and fs_hot. In both runs the core (buffer and trim DAC) is its extraction from the
+drawn layout, and the bias, mux, output switch and level shifters around it are schematics,
+so the source column reads "extracted core". The mismatch rows use 20 fixed seeds a corner.
 
-| Row | Limit | tt | Worst | Where | Status |
-|---|---|---|---|---|---|
-| Offset after trim, 0.6 V, 20 seeds | <= 3 mV | 0.247 mV | 1.188 mV | ff_hot | met (schematic) |
-| Settling to 1 mV after a switch | <= 500 ns | 121.7 ns | 135.8 ns | ss_cold | met |
-| Gain error, 0.3 to 0.75 V | <= 1.0 % | 0.470 % | 15.3 % | ff_hot | missed |
-| -3 dB bandwidth, 12 pF | >= 10 MHz | 17.6 MHz | 15.1 MHz | ff_hot, 0.3 V | met (schematic) |
-| Phase margin, 2 to 15 pF | >= 55 deg | 66.7 deg | 61.3 deg | ff_hot, 15 pF, 0.75 V | met (schematic) |
-| PSRR at 10 kHz | >= 50 dB | 76.7 dB | 49.3 dB | ff_hot, 0.3 V | missed |
-| VDD current, active | <= 0.8 mA | 0.553 mA | | tt only | met |
-| VDD current, power-down | <= 2 uA | | 0.019 uA | ff_hot only | met |
-| Function, typical corner | 10 of 10 | 10 | | tt only | met |
-| Function, every corner | 10 of 10 | 10 | 7 | ff_hot | missed |
-| Start-up out of power-down | <= 5 us | 0.278 us | 0.292 us | ss_cold | met |
-| Power-off behaviour (project row) | 10 of 10 | 10 | 10 | every corner | met |
-| Sequencer bench failures | 0 | 0 | | RTL | met |
-| Unknown outputs after reset | 0 | 0 | | RTL | met |
-| Model against transistors | <= 1 mV | | | | not built |
-| Sequencer flow setup, hold, routing | >= 0 ns, 0 | | | | not built |
-| Gain error at tt (stretch) | <= 0.4 % | 0.470 % | | tt only | missed |
-| Input-referred noise (stretch) | <= 200 uV | 68.0 uV | 83.4 uV | ff_hot | met |
+| Row | Limit | tt | ss_cold | ff_hot | fs_hot | Source | Status |
+|---|---|---|---|---|---|---|---|
+| Offset after trim, 0.6 V, worst of 20 seeds | <= 3 mV | 0.311 mV | 0.719 mV | 0.737 mV | 0.659 mV | extracted core | met |
+| Settling to 1 mV after a switch | <= 500 ns | 155.4 ns | 136.6 ns | 179.8 ns | 191.1 ns | extracted core | met |
+| Gain error, 0.3 to 0.75 V | <= 1.0 % | 0.147 % | 0.138 % | 0.181 % | 0.197 % | extracted core | met |
+| -3 dB bandwidth, 12 pF, worst input | >= 10 MHz | 20.9 MHz | 36.6 MHz | 17.8 MHz | 14.6 MHz | extracted core | met |
+| Phase margin, 2 to 15 pF, worst load and input | >= 55 deg | 70.2 deg | 74.6 deg | 60.9 deg | 70.9 deg | extracted core | met |
+| PSRR at 10 kHz, worst input | >= 50 dB | 72.8 dB | 64.4 dB | 78.2 dB | 69.4 dB | extracted core | met |
+| VDD current, active | <= 0.8 mA | 0.396 mA | | | | extracted core | met (tt row) |
+| VDD current, power-down | <= 2 uA | | | 0.023 uA | | extracted core | met (ff_hot row) |
+| Function, typical corner | 10 of 10 | 10 | | | | extracted core | met |
+| Function, every corner | 10 of 10 | 10 | 10 | 10 | 10 | extracted core | met |
+| Start-up out of power-down, 0.3 V channel | <= 5 us | 0.268 us | 0.244 us | 0.309 us | 0.375 us | extracted core | met |
+| Power-off behaviour (project row) | 10 of 10 | 10 | 10 | 10 | 10 | extracted core | met |
+| Phase margin at 1.62 V, 15 pF (project row) | >= 55 deg | | | 60.3 deg | | extracted core | met (ff_hot row) |
+| Sequencer bench failures | 0 | 0 | | | | RTL | met |
+| Unknown outputs after reset | 0 | 0 | | | | RTL | met |
+| Model against transistors | <= 1 mV | | | | | | not built |
+| Sequencer flow setup, hold, routing | >= 0 ns, 0 | | | | | | not built |
+| Gain error at tt (stretch) | <= 0.4 % | 0.147 % | | | | extracted core | met |
+| Input-referred noise (stretch), with the source | <= 200 uV | 65.1 uV | 53.0 uV | 81.0 uV | 79.9 uV | extracted core | met |
 
-The three misses at ff_hot share one cause. At 0.3 V input the low-threshold pair needs only
-0.12 V of gate drive there, while the second stage holds its gate near 0.42 V, so the
-input-side cascode is left with 16 mV and the pair falls out of saturation. The headroom
-table in `doc/headroom.rst` and the note in `doc/failures.rst` give the figures. Every open
-item is listed in `signoff/pending`, which CI prints.
+The power-off figures at ff_hot and fs_hot and the low-supply phase margin come from
+`signoff sim signoff/babt.toml poweroff` and `... loop --corner ff_hot --at vdd=1.62`, run
+after the power-off bench was moved to trim code 16 (see the design failures) and the project
+row was added; the whole runs in CI repeat them. The stretch noise row holds the total with the 10 kohm source's own noise. The buffer
+alone gives 50.7 uV at tt and 65.9 uV at ff_hot, the source 40.8 and 47.0 uV.
+
+The drawn core is 32,904 um2 (`babt_core.area_um2`), with zero DRC errors in KLayout and
+Magic and an LVS match. The trim range covers every seed with codes 11 to 22 of 0 to 31, and
+the step is 0.59 to 0.67 mV. The untrimmed offset at tt (code 16) has a mean of -0.40 mV and
+a sigma of 1.86 mV over the 20 seeds.
+
+The open items are in `signoff/pending`, which CI prints: the model, the sequencer's flow,
+two planted faults that come with them, the second bank, and one planted circuit fault that
+no short bench catches yet (a replica resistor at a tenth of its length).
 
 ## Blocks
 
@@ -64,7 +76,7 @@ item is listed in `signoff/pending`, which CI prints.
 | babt_bias | vdd vss ibias pd pd_b vbn vbp vbpc | Mirror chain from the 10 uA reference sunk at ibias, with its own header |
 | babt_buffer | vdd vss inp fb out ia ib vbn vbp pd | Two-stage Miller amplifier with bootstrapped input cascodes and a header for each stage |
 | babt_trimdac | vdd vss t[4:0] t_b[4:0] ia ib vbp vbpc pd | Five binary-weighted current bits, each steered to ia or ib |
-| babt_core | vdd vss inp fb out vbn vbp vbpc pd t[4:0] t_b[4:0] | Buffer and trim DAC, the core to be drawn |
+| babt_core | vdd vss inp fb out vbn vbp vbpc pd t[4:0] t_b[4:0] | Buffer and trim DAC, the drawn core |
 | babt_mux8 | ch[7:0] en[7:0] en_b[7:0] bus vdd vss | Eight transmission gates onto one bus |
 | babt_outsw | out pad oe oe_b vdd vss | Series output switch inside the loop, feedback sensed on the pad side |
 | babt_lvlshift | in vccd vdd vss q q_b | Cross-coupled shifter from vccd to VDD, q high while vccd is absent |
@@ -77,24 +89,28 @@ The datasheet is `doc/datasheet.rst`. The design review is `doc/design_review.rs
 
 Two commands set up and run everything on a fresh machine, from the project's root:
 
-- `make sim` builds the sequencer and the DAC netlist, installs the Python packages, and
-  simulates the whole circuit at tt under the sequencer, printing each channel's read
-  (`readN_pad` against `readN_want`) and each pad release.
-- `make test` is what CI runs: pytest, then `signoff run signoff/babt.toml` whole, then
-  `signoff/pending`. The whole run took 7 minutes on 8 cores in a clean clone.
+- `make sim` builds the sequencer, the DAC netlist and the core's layout, installs the Python
+  packages, and simulates the whole circuit at tt under the sequencer, printing each
+  channel's read (`readN_pad` against `readN_want`) and each pad release.
+- `make test` is what CI runs: pytest, then `signoff run` whole on each configuration in
+  `signoff/` (`babt.toml` and `babt_core.toml`), then `signoff/pending`. {CI_TIME}
 
 Other targets: `make gmid` (gm/ID tables in `build/gmid`), `make headroom` (operating-point
-table in `doc/headroom.rst`), `make plots` (datasheet plots in `doc/plots` from the last
-sign-off run, which needs matplotlib and installs it), `make rtl-bench` and `make clean`.
+table in `doc/headroom.rst`), `make crossings` (the shortest benches at the process,
+supply, temperature and passive pairings that the sign-off corners leave out, run by hand and
+not in CI, table in `doc/crossings.rst`), `make layout` (the core's GDS in `build/layout`),
+`make layout-plot`, `make plots` (datasheet plots in `doc/plots` from the last sign-off run,
+which needs matplotlib and installs it), `make rtl-bench` and `make clean`.
 
 The project needs these tools on PATH: `signoff`, ngspice 45 with libngspice, Icarus
-Verilog 13, GNU make and Python 3.11. The SKY130A kit must be under `$PDK_ROOT`.
+Verilog 13, Magic, netgen, KLayout, GNU make and Python 3.11, with gdstk from PyPI. The
+SKY130A kit must be under `$PDK_ROOT`, which every tool reads and none guesses.
 
 ## Sign-off
 
 `signoff` is the project's sign-off command, and the project needs it. Its last line gives
-the verdict, and only SIGNOFF PASS is signed off. The bus now ends SIGNOFF OPEN, because
-every failing item is on the pending list.
+the verdict, and only SIGNOFF PASS is signed off. `babt.toml` ends SIGNOFF OPEN, because
+every failing item is on the pending list. `babt_core.toml` ends SIGNOFF PASS.
 
 ## Repository
 
@@ -103,7 +119,8 @@ every failing item is on the pending list.
 | `analog/` | One SPICE subcircuit per block; `babt_trimdac.spice` is generated by `babt_trimdac.py` |
 | `rtl/` | Sequencer, its d_cosim wrapper and its self-checking testbench |
 | `benches/` | ngspice decks, one per row, and the shared testbench netlists |
-| `babt/` | gm/ID tables, trim procedure, trim bench, measurements, headroom table, plots |
-| `tests/` | pytest cases, with their inputs in `tests/cases/` |
+| `babt/` | gm/ID tables, trim procedure, trim bench, measurements, headroom and crossings tables, plots |
+| `layout/` | The gdstk script that draws the core, and its plot |
+| `tests/` | pytest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | Configuration, the locked limits and the pending list |
-| `doc/` | Datasheet, design review, design failures, headroom table, plots |
+| `doc/` | Datasheet, design review, design failures, headroom and crossings tables, plots |
