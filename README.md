@@ -26,8 +26,9 @@ The bus works from 1.62 to 1.98 V and -40 to 125 C, over inputs of 0.3 to 0.75 V
 
 ## Results
 
-The figures below come from the sign-off runs of one commit: `signoff run signoff/babt.toml`
-(kind models) and `signoff run signoff/babt_core.toml` (kind analog), at tt, ss_cold,
+The figures below come from the sign-off runs of `.ci/run` on a clean clone of commit
+16c20fd: `signoff run signoff/babt.toml` (kind models) and `signoff run
+signoff/babt_core.toml` (kind analog), at tt, ss_cold,
 ff_hot and fs_hot. In both runs the core (buffer and trim DAC) is its extraction from the
 drawn layout, and the bias, mux, output switch and level shifters around it are schematics,
 so the source column reads "extracted core". The mismatch rows use 20 fixed seeds a corner.
@@ -54,10 +55,7 @@ so the source column reads "extracted core". The mismatch rows use 20 fixed seed
 | Gain error at tt (stretch) | <= 0.4 % | 0.147 % | | | | extracted core | met |
 | Input-referred noise (stretch), with the source | <= 200 uV | 65.1 uV | 53.0 uV | 81.0 uV | 79.9 uV | extracted core | met |
 
-The power-off figures at ff_hot and fs_hot and the low-supply phase margin come from
-`signoff sim signoff/babt.toml poweroff` and `... loop --corner ff_hot --at vdd=1.62`, run
-after the power-off bench was moved to trim code 16 (see the design failures) and the project
-row was added; the whole runs in CI repeat them. The stretch noise row holds the total with the 10 kohm source's own noise. The buffer
+The stretch noise row holds the total with the 10 kohm source's own noise. The buffer
 alone gives 50.7 uV at tt and 65.9 uV at ff_hot, the source 40.8 and 47.0 uV.
 
 The drawn core is 32,904 um2 (`babt_core.area_um2`), with zero DRC errors in KLayout and
@@ -93,7 +91,8 @@ Two commands set up and run everything on a fresh machine, from the project's ro
   packages, and simulates the whole circuit at tt under the sequencer, printing each
   channel's read (`readN_pad` against `readN_want`) and each pad release.
 - `make test` is what CI runs: pytest, then `signoff run` whole on each configuration in
-  `signoff/` (`babt.toml` and `babt_core.toml`), then `signoff/pending`. {CI_TIME}
+  `signoff/` (`babt.toml` and `babt_core.toml`), then `signoff/pending`. On a clean clone
+  with an empty HOME the whole of `.ci/run` took 17 min 47 s on 8 cores (129 CPU minutes).
 
 Other targets: `make gmid` (gm/ID tables in `build/gmid`), `make headroom` (operating-point
 table in `doc/headroom.rst`), `make crossings` (the shortest benches at the process,
