@@ -183,7 +183,7 @@ is ``signoff run signoff/babt_core.toml``. ``make headroom`` and ``make crossing
      - Listed as a crossing miss. Lowering the pair's VSG further costs the bottom of the
        window at fs_hot.
      - ``make crossings`` headroom table (sf is not among its crossings; reviewer's run and
-       ours of the same case give 0.150 to 0.159 V)
+       an operating point of the same case from babt.headroom's functions, outside the project's commands, give 0.150 to 0.159 V)
    * - E1
      - Phase margin 53.8 degrees at fs, 125 C, 1.62 V, res and cap low, 0.75 V, 15 pF, and
        55.0 to 55.7 degrees at ff_hot, because g5 carries only about 0.75 of ib's signal near
