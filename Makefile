@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # pip keeps its cache in build, so the set-up works with an empty HOME
 PIP_INSTALL = PIP_CACHE_DIR=$(CURDIR)/build/pip-cache $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r
 
-.PHONY: all setup rtl rtl-bench dac layout layout-plot gmid sim test headroom crossings plots clean
+.PHONY: all setup rtl rtl-bench flow dac layout layout-plot gmid sim test headroom crossings plots clean
 
 all: setup rtl dac layout build/rtl/tb_babt_seq.vvp
 
@@ -27,6 +27,9 @@ build/rtl/babt_seq.vvp: rtl/babt_seq_cosim.sv rtl/babt_seq.sv
 # the self-checking bench prints failures and unknown_outputs as figures
 rtl-bench: build/rtl/tb_babt_seq.vvp
 	vvp -n build/rtl/tb_babt_seq.vvp
+
+flow:
+	flow/run.sh
 
 build/rtl/tb_babt_seq.vvp: rtl/tb_babt_seq.sv rtl/babt_seq.sv
 	mkdir -p build/rtl

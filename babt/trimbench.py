@@ -87,7 +87,7 @@ def without_subcircuits(lines, names):
     return out
 
 
-def deck(header, netlist, fixture=FIXTURE):
+def deck(header, netlist, fixture=FIXTURE, saved=None):
     """The circuit: the sign-off header and netlist, then the fixture without its own copies of the cells."""
     for path in (header, netlist):
         if not Path(path).is_file():
@@ -105,7 +105,7 @@ def deck(header, netlist, fixture=FIXTURE):
     logic = kit_cells(instantiated(body) - cells - subcircuits(body))
     # reset drops a save command but keeps a .save card
     return ["* BABT trim bench", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", *logic, *body,
-            ".save " + " ".join(SAVED)]
+            ".save " + " ".join(SAVED if saved is None else saved)]
 
 
 def instantiated(lines):
