@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # pip keeps its cache in build, so the set-up works with an empty HOME
 PIP_INSTALL = PIP_CACHE_DIR=$(CURDIR)/build/pip-cache $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r
 
-.PHONY: all setup rtl rtl-bench flow dac layout layout-plot gmid sim test headroom crossings plots clean
+.PHONY: all setup rtl rtl-bench flow dac layout layout-plot gmid sim test headroom crossings yield plots clean
 
 all: setup rtl dac layout build/rtl/tb_babt_seq.vvp
 
@@ -68,6 +68,10 @@ headroom: all
 # pairings of the ranges that the sign-off corners leave out, run by hand and not in CI
 crossings: all
 	$(PYTHON) -m babt.crossings
+
+# trimmed offset of 1,000 dies through the model, into doc/yield.rst
+yield: all
+	$(PYTHON) -m babt.trimyield
 
 # datasheet plots from the last signoff run
 plots: setup

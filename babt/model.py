@@ -163,19 +163,3 @@ def noise_rms(groups, band=NOISE_BAND):
 def resistor_noise(ohms, kelvin):
     """The white density 4 k T R of a resistor (V^2/Hz)."""
     return NoiseGroup(4 * BOLTZMANN * _real("temperature", kelvin, positive=True) * _real("resistance", ohms, positive=True), 0.0)
-
-
-# TRIM BY THE MODEL
-# The tester's search in the model: the code whose offset at 25 C is nearest zero, lowest code on a tie.
-
-def trimmed_code(curve_v):
-    if len(curve_v) != CODES:
-        raise ModelError(f"{len(curve_v)} codes, not {CODES}")
-    values = [abs(_real(f"offset at code {c}", v)) for c, v in enumerate(curve_v)]
-    return min(range(CODES), key=lambda c: (values[c], c))
-
-
-def out_of_range(curve_v):
-    """True where zero offset lies outside the codes' reach, so no code can cancel the offset."""
-    values = [_real(f"offset at code {c}", v) for c, v in enumerate(curve_v)]
-    return min(values) > 0 or max(values) < 0

@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -8,6 +9,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from babt.post import PostError, load  # noqa: E402
+from babt.trimyield import YieldError, corner_model, one_file  # noqa: E402
 
 RUNS = Path("build/signoff/babt/spec")
 OUT = Path("doc/plots")
@@ -74,13 +76,44 @@ def settling():
     finish(figure, "settling.png")
 
 
+# OFFSET AGAINST CODE
+
+def offset_code():
+    figure, (curves, differences) = plt.subplots(2, 1, figsize=(6, 4.8), sharex=True)
+    codes = np.arange(32)
+    for corner in CORNERS:
+        record = one_file(RUNS / "model", f"{corner}/model.json")
+        offset, _ = corner_model(record)
+        predicted = np.array(offset.curve_v()) * 1e3
+        measured = np.array(load_record(record)) * 1e3
+        line, = curves.plot(codes, measured, "o", markersize=3, label=f"{corner} transistors")
+        curves.plot(codes, predicted, "-", color=line.get_color(), linewidth=0.8)
+        differences.plot(codes, (predicted - measured) * 1e3, "-o", markersize=2, color=line.get_color(), label=corner)
+    curves.set_ylabel("pad minus input (mV)")
+    curves.set_title("Offset at 0.6 V: model (lines), transistors (dots)")
+    differences.set_ylabel("model error (uV)")
+    differences.set_xlabel("trim code")
+    for axis in (curves, differences):
+        axis.grid(True, alpha=0.3)
+    curves.legend(fontsize=7, ncol=2)
+    finish(figure, "offset_code.png")
+
+
+def load_record(path):
+    try:
+        return json.loads(Path(path).read_text())["transistors"]["offset_v"]
+    except (OSError, ValueError, KeyError) as error:
+        raise PostError(f"{path}: {error}") from None
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     try:
         pad_error()
         loop_gain()
         settling()
-    except PostError as error:
+        offset_code()
+    except (PostError, YieldError) as error:
         print(f"plots: {error}; run signoff run signoff/babt.toml first", file=sys.stderr)
         return 1
     return 0

@@ -131,3 +131,29 @@ Phase margin short at ff_hot
 With a 3.2 pF Miller capacitor the loop at ff_hot, 0.75 V, 15 pF read 54.6 degrees. The
 capacitor is now 3.9 pF (44 by 44 um), which gives 61.3 degrees there and leaves 15 MHz of
 bandwidth at ff_hot, 0.3 V.
+
+Model gain error high at fs_hot
+-------------------------------
+The first model took the closed-loop gain at three input levels (0.3, 0.6 and 0.75 V) and
+gave each the same weight. At fs_hot on the extracted core it read 0.325 % against the
+ramp's 0.197 %, because the gain falls off only in the last 30 mV above 0.3 V (0.54 % there,
+0.12 % at 0.6 V), and a third of the weight sat on that end. The model now takes seven levels
+75 mV apart and forms the RMS over the range by the trapezoidal rule, as the ramp's 1 mV steps
+do. It then reads 0.215 % at fs_hot (``signoff sim signoff/babt.toml model --corner fs_hot``).
+
+Model bench on one ngspice circuit list
+---------------------------------------
+The first model bench loaded the free block and the forced block as two circuits in one
+ngspice session and switched between them with setcirc. A reset loads its circuit again at
+the head of the list, so the numbers moved, and alterparam then failed with "No internal
+deck available", because ngspice keeps the deck that alterparam needs for one circuit only.
+Each block now runs in a session of its own.
+
+Replica fault not caught
+------------------------
+With the replica resistor at a tenth of its length the pair keeps only 18 to 47 mV of VDS on
+the extracted core, yet the gain error stayed at 0.64 to 0.97 % (row 1 %), PSRR at 54.5 dB or
+more and function at 10 of 10, so no row saw the lost bootstrap and the fault was listed as a
+miss. The bootstrap bench now reads the pair's VDS at both ends of the input range at every
+corner. Its project row asks for 3 kT/q (3.94 kT/q at ff_hot is the design's lowest), and the
+fault reads 0.91 to 1.38 kT/q.

@@ -165,19 +165,3 @@ def test_resistor_noise_is_four_k_t_r():
 def test_bad_noise_inputs_fail(build):
     with pytest.raises(ModelError):
         build()
-
-
-# TRIM BY THE MODEL
-
-def test_trim_picks_the_code_nearest_zero_in_both_orders():
-    curve = [(code - 15.3) * 0.6e-3 for code in range(32)]
-    assert model.trimmed_code(curve) == 15
-    assert model.trimmed_code([-value for value in curve[::-1]]) == 16
-    assert not model.out_of_range(curve)
-
-
-def test_an_offset_beyond_the_range_is_reported():
-    assert model.out_of_range([(code + 1) * 0.6e-3 for code in range(32)])
-    assert model.out_of_range([-(code + 1) * 0.6e-3 for code in range(32)])
-    with pytest.raises(ModelError):
-        model.trimmed_code([0.0] * 30)
