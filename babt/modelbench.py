@@ -11,7 +11,7 @@ from babt import measure, model
 from babt.kit import KitError
 from babt.model import BITS, CODES, REFERENCE_CODE, ModelError
 from babt.ngspice import NgspiceError, Session
-from babt.trimbench import BenchError, TrimBench, corner_from_environment, deck, read_deck, subcircuits
+from babt.trimbench import BenchError, TrimBench, corner_from_environment, deck, read_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "benches" / "model_core.spice"
@@ -147,9 +147,9 @@ def latest_plot(spice, kind):
             return match[1]
     raise BenchError(f"ngspice holds no plot of {kind}")
 
+
 # ngspice keeps the deck that alterparam needs for one circuit only, so the free block and the forced
 # one each get a session of their own.
-
 class Block:
     """The bias and core alone, or with ia, ib and out held by sources."""
 
@@ -297,7 +297,7 @@ def block_parameters(corner):
         finally:
             (folder / "model_forced.log").write_text("\n".join(spice.log) + "\n")
     offset = model.Offset(reference, points[VIN]["out"] - VIN, currents)
-    return offset, cores, noise, measured_source, points
+    return offset, cores, noise, measured_source
 
 
 def record(offset, cores, noise, measured, levels=LEVELS):
@@ -315,7 +315,7 @@ def main():
     start = time.process_time()
     try:
         corner = corner_from_environment()
-        offset, cores, noise, measured_source, points = block_parameters(corner)
+        offset, cores, noise, measured_source = block_parameters(corner)
         stages = [time.process_time()]
         predicted = offset.curve_v()
         measured, bench = pad_curve(corner["header"], corner["netlist"], corner, corner["folder"])

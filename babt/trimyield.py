@@ -66,7 +66,10 @@ def sample_figures(text):
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
         if match:
-            found[match[1]] = float(match[2])
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise YieldError(f"a trim sample printed {line.strip()!r}") from None
     if set(found) != {"code0_mv", "code31_mv", "step_mv"} or not all(map(math.isfinite, found.values())):
         raise YieldError(f"a trim sample printed {found}, not the three range figures")
     return found

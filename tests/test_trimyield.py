@@ -27,6 +27,8 @@ def test_sample_figures_read_the_range_lines():
         sample_figures("offset_mv = 0.19\ncode0_mv = -13.5\n")
     with pytest.raises(YieldError, match="not the three"):
         sample_figures("code0_mv = nan\ncode31_mv = 5.7\nstep_mv = 0.62\n")
+    with pytest.raises(YieldError, match="printed 'step_mv = 0.6x'"):
+        sample_figures("code0_mv = -13.5\ncode31_mv = 5.7\nstep_mv = 0.6x\n")
 
 
 def test_draws_repeat_with_the_seed_and_scale_with_the_bits():
