@@ -121,6 +121,10 @@ ready                        rises 250 cycles (5 us) after power-up
 pd and oe always move together. With oe low and the amplifier powered, the loop would be open
 and the output would sit at a rail.
 
+The self-checking testbench (``rtl/tb_babt_seq.sv``, Icarus) runs 60,000 cycles against a
+reference model and reports 0 failures, and no output is unknown after reset. The same
+design drives the transistor circuit through d_cosim in the function benches.
+
 The buffer reaches 1 mV of its final value 0.24 to 0.38 us after en is taken (start-up row,
 0.3 V channel, the slowest case), so ``ready`` at 5 us leaves a margin of more than ten. A
 channel switch settles within 191 ns at worst, well inside the first read after the dead
@@ -214,10 +218,10 @@ Noise, transistors                 65.1 uV     53.0 uV     81.0 uV     79.9 uV
 =================================  ==========  ==========  ==========  ==========
 
 The transistor figures come from the extracted core in the whole path, without mismatch. The
-model's noise leaves out the mux and the output switch, which carry the rest. A bit wired with
-the wrong polarity above the core (the planted fault ``msb_polarity``) moves the pad by twice
-that bit's step at half the codes, and the model, which holds the design's direction, then
-misses by about 20 mV.
+model's block runs leave out the mux and the output switch, and its noise reads 1.7 to 3.6 uV
+below the whole path's. With bit 4 handed to the core inverted (the planted fault
+``msb_polarity``) every code reads as the code 16 away, and the model, which holds the
+design's direction, misses by 8.3 to 11.6 mV.
 
 .. image:: plots/offset_code.png
 
