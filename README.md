@@ -26,12 +26,12 @@ The bus works from 1.62 to 1.98 V and -40 to 125 C, over inputs of 0.3 to 0.75 V
 
 ## Results
 
-The figures below come from the sign-off runs of `.ci/run` on a clean clone of commit
-16c20fd: `signoff run signoff/babt.toml` (kind models) and `signoff run
-signoff/babt_core.toml` (kind analog), at tt, ss_cold,
-ff_hot and fs_hot. In both runs the core (buffer and trim DAC) is its extraction from the
-drawn layout, and the bias, mux, output switch and level shifters around it are schematics,
-so the source column reads "extracted core". The mismatch rows use 20 fixed seeds a corner.
+The figures below come from the release check, `signoff run --release` on
+`signoff/babt.toml` (kind models) and `signoff/babt_core.toml` (kind analog) at commit
+ce5ab91, at tt, ss_cold, ff_hot and fs_hot. Both ended SIGNOFF PASS. In both runs the core
+(buffer and trim DAC) is its extraction from the drawn layout, and the bias, mux, output
+switch and level shifters around it are schematics, so the source column reads "extracted
+core". The mismatch rows use 20 fixed seeds a corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -120,8 +120,8 @@ from PyPI. OpenROAD-flow-scripts must be in `$FLOW_HOME` and the SKY130A kit und
 ## Sign-off
 
 `signoff` is the project's sign-off command, and the project needs it. Its last line gives
-the verdict, and only SIGNOFF PASS is signed off. `babt.toml` ends SIGNOFF OPEN, because
-every failing item is on the pending list. `babt_core.toml` ends SIGNOFF PASS.
+the verdict, and only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS, with
+and without `--release`.
 
 ## Repository
 
