@@ -101,7 +101,8 @@ Two commands set up and run everything on a fresh machine, from the project's ro
   channel's read (`readN_pad` against `readN_want`) and each pad release.
 - `make test` is what CI runs: pytest, then `signoff run` whole on each configuration in
   `signoff/` (`babt.toml` and `babt_core.toml`), then `signoff/pending`. On a clean clone
-  with an empty HOME the whole of `.ci/run` took 17 min 47 s on 8 cores (129 CPU minutes).
+  of commit c1d7043 with an empty HOME the whole of `.ci/run` took 27 min 28 s on 8 cores
+  (173 CPU minutes), with 316 pytest cases passed and both configurations at SIGNOFF PASS.
 
 Other targets: `make flow` (the sequencer through the stock OpenROAD flow, results in
 `build/flow`), `make yield` (1,000 dies through the model, table in `doc/yield.rst`, run by
