@@ -1,4 +1,3 @@
-import json
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from babt.post import PostError, load  # noqa: E402
-from babt.trimyield import YieldError, corner_model, one_file  # noqa: E402
+from babt.trimyield import YieldError, corner_model, one_file, read_record  # noqa: E402
 
 RUNS = Path("build/signoff/babt/spec")
 OUT = Path("doc/plots")
@@ -82,10 +81,13 @@ def offset_code():
     figure, (curves, differences) = plt.subplots(2, 1, figsize=(6, 4.8), sharex=True)
     codes = np.arange(32)
     for corner in CORNERS:
-        record = one_file(RUNS / "model", f"{corner}/model.json")
-        offset, _ = corner_model(record)
-        predicted = np.array(offset.curve_v()) * 1e3
-        measured = np.array(load_record(record)) * 1e3
+        path = one_file(RUNS / "model", f"{corner}/model.json")
+        record = read_record(path)
+        predicted = np.array(corner_model(record).curve_v()) * 1e3
+        try:
+            measured = np.array(record["transistors"]["offset_v"]) * 1e3
+        except (KeyError, TypeError) as error:
+            raise PostError(f"{path} holds no transistor readings: {error}") from None
         line, = curves.plot(codes, measured, "o", markersize=3, label=f"{corner} transistors")
         curves.plot(codes, predicted, "-", color=line.get_color(), linewidth=0.8)
         differences.plot(codes, (predicted - measured) * 1e3, "-o", markersize=2, color=line.get_color(), label=corner)
@@ -97,13 +99,6 @@ def offset_code():
         axis.grid(True, alpha=0.3)
     curves.legend(fontsize=7, ncol=2)
     finish(figure, "offset_code.png")
-
-
-def load_record(path):
-    try:
-        return json.loads(Path(path).read_text())["transistors"]["offset_v"]
-    except (OSError, ValueError, KeyError) as error:
-        raise PostError(f"{path}: {error}") from None
 
 
 def main():

@@ -48,16 +48,22 @@ def one_file(folder, pattern):
     return found[0]
 
 
-def corner_model(path):
-    """(Offset, {vin: Core}) from the model bench's record."""
+def read_record(path):
+    """The model bench's record of one corner."""
     try:
-        record = json.loads(Path(path).read_text())
-        levels = {level["vin"]: model.Core(tuple(map(tuple, level["conductance"])), tuple(level["input_conductance"]))
-                  for level in record["cores"]}
-        reference = levels[0.6]
-        return model.Offset(reference, record["reference_offset_v"], tuple(record["bit_currents_a"])), levels
-    except (OSError, ValueError, KeyError, TypeError) as error:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
         raise YieldError(f"{path}: {error}") from None
+
+
+def corner_model(record):
+    """The model of offset against code in a record, on the core taken at 0.6 V."""
+    try:
+        level = next(level for level in record["cores"] if level["vin"] == VIN)
+        reference = model.Core(tuple(map(tuple, level["conductance"])), tuple(level["input_conductance"]))
+        return model.Offset(reference, record["reference_offset_v"], tuple(record["bit_currents_a"]))
+    except (StopIteration, KeyError, TypeError) as error:
+        raise YieldError(f"the model record lacks {str(error) or f'a core at {VIN} V'}") from None
 
 
 def sample_figures(text):
@@ -165,7 +171,8 @@ def main():
     try:
         folder = OUT / "model"
         simulate("model", ",".join(CORNERS), folder)
-        models = {corner: corner_model(one_file(folder, f"spec/model/{corner}/model.json"))[0] for corner in CORNERS}
+        models = {corner: corner_model(read_record(one_file(folder, f"spec/model/{corner}/model.json")))
+                  for corner in CORNERS}
         trim_folder = OUT / "trim"
         simulate("trim", TRIM_CORNER, trim_folder, MISMATCH_SAMPLES)
         logs = sorted(trim_folder.glob(f"spec/trim/{TRIM_CORNER}_sample_*/command.log"))
