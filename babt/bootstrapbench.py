@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+from babt.gmid import BOLTZMANN_OVER_Q
 from babt.kit import KitError
 from babt.modelbench import definitions_of
 from babt.ngspice import NgspiceError, Session
@@ -9,7 +10,6 @@ from babt.trimbench import BenchError, corner_from_environment, deck, read_deck
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "bootstrap.spice"
 LEVELS = (0.3, 0.75)  # volts on channel 3, the ends of the input range
-BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 CORE = "xdut.xtop.xpath.xcore"
 
 
