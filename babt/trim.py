@@ -6,6 +6,7 @@ from collections.abc import Mapping
 from pathlib import Path
 
 CODES = 32          # five bits
+BITS = 5            # of the code in the fuse word, below its parity bit
 VIN = 0.6           # volts forced by the tester
 LO, HI = 0.0, 1.98  # a pad reading outside this is refused (volts)
 MAX_READS = 10      # codes read at most, counted one per code
@@ -62,6 +63,21 @@ def search(read, vin=VIN, codes=CODES, max_reads=MAX_READS, lo=LO, hi=HI):
 def choose_code(read, vin=VIN, codes=CODES, max_reads=MAX_READS, lo=LO, hi=HI):
     """The code (0 .. codes-1) to fuse: the one whose reading is nearest vin. See the module's text."""
     return search(read, vin, codes, max_reads, lo, hi)[0]
+
+
+def fuse_word(code, codes=CODES):
+    """The six-bit word to blow: the code in bits 4 to 0 and, in bit 5, the parity bit that makes
+    the number of ones in the whole word odd, as the sequencer's fuse read checks it."""
+    if not isinstance(code, numbers.Integral) or isinstance(code, bool) or not 0 <= code < codes:
+        raise TrimError(f"code {code!r} is not an integer within 0 .. {codes - 1}")
+    parity = 1 - bin(code).count("1") % 2
+    return int(code) | parity << BITS
+
+
+def choose_fuse_word(read, vin=VIN, codes=CODES, max_reads=MAX_READS, lo=LO, hi=HI):
+    """(code, fuse word) to fuse, from the same procedure as choose_code."""
+    code = choose_code(read, vin, codes, max_reads, lo, hi)
+    return code, fuse_word(code, codes)
 
 
 def _is_number(value):
@@ -167,10 +183,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         code, readings = search(from_log(load_log(args.log, args.codes)), args.vin, args.codes, args.max_reads)
+        word = fuse_word(code, args.codes)
     except TrimError as error:
         print(f"trim error: {error}", file=sys.stderr)
         return 1
     print(f"code = {code}")
+    print(f"fuse_word = 0b{word:0{BITS + 1}b}")
     print("read: " + ", ".join(f"{c}: {v:.6g}" for c, v in readings.items()), file=sys.stderr)
     return 0
 

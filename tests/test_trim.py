@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from babt.trim import MAX_READS, TrimError, choose_code, from_log, load_log, reads_needed, search
+from babt.trim import (MAX_READS, TrimError, choose_code, choose_fuse_word, from_log, fuse_word, load_log, reads_needed,
+                       search)
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -152,6 +153,31 @@ def test_target_outside_either_side():
         choose_code(answering(linear(0.015, -0.0006)))
 
 
+# FUSE WORD
+
+def test_fuse_word_known_answer():
+    # code 9 (01001) has two ones, so the parity bit is set; code 22 (10110) has three, so it is clear
+    assert choose_fuse_word(from_log(load_log(CASES / "trim_known.csv"))) == (9, 0b101001)
+    assert fuse_word(22) == 0b010110
+    assert fuse_word(0) == 0b100000
+    assert fuse_word(31) == 0b011111
+
+
+def test_fuse_word_every_code_has_odd_parity():
+    for code in range(32):
+        word = fuse_word(code)
+        assert word & 0b11111 == code
+        assert bin(word).count("1") % 2 == 1
+        assert 0 <= word < 64
+    assert len({fuse_word(code) for code in range(32)}) == 32
+
+
+@pytest.mark.parametrize("code", [-1, 32, 9.0, "9", None, True, math.nan])
+def test_fuse_word_refuses_a_garbled_code(code):
+    with pytest.raises(TrimError):
+        fuse_word(code)
+
+
 def run_cli(*args):
     return subprocess.run([sys.executable, "-m", "babt.trim", *args], cwd=ROOT, capture_output=True, text=True)
 
@@ -159,8 +185,8 @@ def run_cli(*args):
 def test_command_line():
     done = run_cli("--vin", "0.6", str(CASES / "trim_known.csv"))
     assert done.returncode == 0, done.stderr
-    assert done.stdout.strip() == "code = 9"
-    assert run_cli("--vin", "0.6", str(CASES / "trim_inverted.csv")).stdout.strip() == "code = 22"
+    assert done.stdout.splitlines() == ["code = 9", "fuse_word = 0b101001"]
+    assert run_cli("--vin", "0.6", str(CASES / "trim_inverted.csv")).stdout.splitlines() == ["code = 22", "fuse_word = 0b010110"]
 
 
 @pytest.mark.parametrize("name", ["trim_missing.csv", "trim_garbled.csv", "trim_nan.csv", "trim_out_of_range.csv",
@@ -168,5 +194,5 @@ def test_command_line():
 def test_command_line_refuses(name):
     done = run_cli("--vin", "0.6", str(CASES / name))
     assert done.returncode != 0
-    assert "code =" not in done.stdout
+    assert "code =" not in done.stdout and "fuse_word" not in done.stdout
     assert "trim error" in done.stderr
