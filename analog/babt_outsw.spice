@@ -1,9 +1,8 @@
-.subckt babt_outsw out pad oe oe_b vdd vss
+.subckt babt_outsw out pad oe vss
 
-* nfet carries the whole range at ss_cold; 100 um keeps R_on under 60 ohm at 0.75 V
-xn out oe pad vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=25 as=25 pd=110 ps=110
-* pfet helps near 0.75 V at ff_hot and halves the charge injected on oe
-xp out oe_b pad vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=25 as=25 pd=110 ps=110
+* nfet_01v8_lvt alone, so the pad stays released with VDD absent. 120 um keeps R_on
+* near 46 ohm at 0.75 V, fs_hot, where the 100 um of the first release read 55 ohm without its pfet.
+xn out oe pad vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=30 as=30 pd=132 ps=132
 
 cw1 pad vss 30f
 

@@ -29,18 +29,22 @@ CROSSINGS = (
     Corner("ff_hot_highpass", "ff", 125.0, 1.98, "high", "high", {"vccd": 1.62, "vddio": 3.6}),
     Corner("ss_cold_lowpass", "ss", -40.0, 1.62, "low", "low", {"vccd": 1.62, "vddio": 3.0}),
     Corner("fs_hot_lowpass", "fs", 125.0, 1.62, "low", "low", {"vccd": 1.62, "vddio": 3.0}),
+    # slow nfet at its coldest, where an nfet_01v8_lvt switch conducts least
+    Corner("fs_cold", "fs", -40.0, 1.62, "high", "high", {"vccd": 1.62, "vddio": 3.0}),
 )
 LOOP_INPUTS = (0.3, 0.75)  # V on channel 3
 LOOP_LOAD_PF = 15  # the heaviest load of the phase-margin row
 
 # RUNS AND COLUMNS
 # run: benches and --at settings of one signoff sim at one crossing
-RUNS = {"static": (("dcsweep", "function"), ())}
+RUNS = {"static": (("dcsweep", "function", "leakage"), ())}
 RUNS |= {f"loop_{vin:.2f}": (("loop",), (f"vin={vin:g}", f"cload={LOOP_LOAD_PF}p")) for vin in LOOP_INPUTS}
 
 # heading, row, run, digits
 COLUMNS = (("gain error (%)", "gain_error", "static", 3),
            ("function (checks of 10)", "function", "static", 0),
+           ("bank B reads (of 8)", "function_bank_b", "static", 0),
+           ("leakage (uV)", "leakage", "static", 2),
            *((f"PM at {vin:g} V (deg)", "phase_margin", f"loop_{vin:.2f}", 1) for vin in LOOP_INPUTS))
 
 NETLISTS = ("schematic", "layout", "configured")
@@ -80,14 +84,17 @@ def extracted_cells(path=ROOT / SIGNOFF_CONFIG):
         return [cell["name"] for cell in tomllib.load(handle).get("cell", []) if "layout" in cell]
 
 
-def spec_limits(path=LIMITS_FILE):
-    """{row: limit text} of the rows that the table shows."""
-    with open(path, "rb") as handle:
-        rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+def spec_limits(*paths):
+    """{row: limit text} of the rows that the table shows, from the locked limits and the project's own rows."""
+    paths = paths or (LIMITS_FILE, ROOT / SIGNOFF_CONFIG)
+    rows = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            rows |= {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
     limits = {}
     for _, name, _, _ in COLUMNS:
         if name not in rows:
-            raise CrossingError(f"{path} has no row {name}")
+            raise CrossingError(f"{', '.join(str(path) for path in paths)} hold no row {name}")
         row = rows[name]
         limits[name] = " and ".join(f"{sign} {row[key]:g}" for key, sign in (("min", ">="), ("max", "<=")) if key in row)
     return limits
@@ -242,7 +249,8 @@ def render(crossings, points, results, commands, limits, minutes, extracted, fol
              "-------",
              "",
              "The benches are those of the sign-off configuration: the DC sweep for gain error, the whole circuit "
-             f"under the sequencer for function, and the loop gain into {LOOP_LOAD_PF} pF for phase margin at each input. "
+             "under the sequencer for function on bank A and the reads on bank B, the operating points of the leakage "
+             f"bench, and the loop gain into {LOOP_LOAD_PF} pF for phase margin at each input. "
              f"They simulate {netlists} from its schematic. "
              "Every figure carries the verdict that ``signoff sim`` gave its row. "
              "A figure whose run gave no result is written as failed. "

@@ -48,10 +48,9 @@ PROBES = {
     "pcore": "v(xdut.pcore)",
     "pad": "v(pad)",
     "vdd": "v(vdd)",
-    "mux_n_gds": f"@m.{PATH}.xmux.xn3.msky130_fd_pr__nfet_01v8_lvt[gds]",
-    "mux_p_gds": f"@m.{PATH}.xmux.xp3.msky130_fd_pr__pfet_01v8_lvt[gds]",
-    "switch_n_gds": f"@m.{PATH}.xsw.xn.msky130_fd_pr__nfet_01v8_lvt[gds]",
-    "switch_p_gds": f"@m.{PATH}.xsw.xp.msky130_fd_pr__pfet_01v8_lvt[gds]",
+    "mux_gds": f"@m.{PATH}.xmux_a.xn3.msky130_fd_pr__nfet_01v8_lvt[gds]",
+    "bank_gds": f"@m.{PATH}.xbank.xna.msky130_fd_pr__nfet_01v8_lvt[gds]",
+    "switch_gds": f"@m.{PATH}.xsw.xn.msky130_fd_pr__nfet_01v8_lvt[gds]",
 }
 STEPS = ("zero", "forced")  # pad current 0, then FORCED_CURRENT
 
@@ -73,6 +72,7 @@ COLUMNS = (
     ("switch_ron", "switch R_on", "ohm", 1, 1),
     ("switch_ron_gds", "switch 1/gds", "ohm", 1, 1),
     ("mux_ron", "mux R_on", "ohm", 1, 0),
+    ("bank_ron", "bank R_on", "ohm", 1, 0),
     ("offset", "offset", "mV", 1e3, 2),
 )
 VOLTAGE_TABLE = COLUMNS[:12]
@@ -333,8 +333,9 @@ def derive(zero, forced, vin, current):
         "header": zero["vdd"] - zero["vdd1"],
         "tail_header": zero["vdd"] - zero["cs"],
         "switch_ron": on_resistance((0.0, zero["out"] - zero["pcore"]), (current, forced["out"] - forced["pcore"])),
-        "switch_ron_gds": parallel_resistance(zero["switch_n_gds"], zero["switch_p_gds"]),
-        "mux_ron": parallel_resistance(zero["mux_n_gds"], zero["mux_p_gds"]),
+        "switch_ron_gds": parallel_resistance(zero["switch_gds"]),
+        "mux_ron": parallel_resistance(zero["mux_gds"]),
+        "bank_ron": parallel_resistance(zero["bank_gds"]),
         "offset": abs(zero["pad"] - vin),
     }
     return values
@@ -421,11 +422,11 @@ def render(points, corners, origin=ORIGIN, folder=BUILD):
               "",
               f"The output switch's R_on is taken from two operating points, with 0 and {FORCED_CURRENT * 1e6:g} uA "
               "drawn out of the pad, as the change of V(out) - V(pad side of the switch) over the change of current. "
-              "The column 1/gds is the same switch from the gds of both devices at zero current, as a cross-check. "
+              "The column 1/gds is the same switch from its gds at zero current, as a cross-check. "
               "Note that gds leaves out the resistance between a device's terminals and its internal nodes "
               "(the device's own vds reads below the terminal drop), so 1/gds reads low. "
-              "The mux switch of channel 3 carries no DC current, so its R_on can only be had as 1/(gds_n + gds_p) "
-              "of its two devices, and it reads low in the same way. "
+              "Channel 3's switch and bank A's switch carry no DC current, so their R_on can only be had as 1/gds, "
+              "and they read low in the same way. "
               "The offset is abs(V(pad) - Vin) at zero pad current.",
               "",
               *table(points, SWITCH_TABLE),

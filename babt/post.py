@@ -56,8 +56,11 @@ def loop(folder):
 # TRANSIENTS
 
 SETTLE_TOLERANCE = 1e-3  # volts, to the final pad value
-SWITCHES = (5.01e-6, 7.01e-6)  # the clock edges that take each new channel in the settling bench
+SWITCHES = (3.01e-6, 4.21e-6, 5.41e-6, 6.61e-6, 7.81e-6, 9.01e-6)  # the clock edges that take each new channel in the settling bench
 STARTUP = 1.01e-6  # the clock edge that takes en in the start-up bench
+POWER_UP = 0.23e-6  # the clock edge on which pd falls in the supply bench
+BIAS_WINDOW = 4e-6  # end of the record of vbp after power-up, well before the bench powers down
+BIAS_TOLERANCE = 5e-3  # volts, of vbp's final value
 
 
 def settle(folder):
@@ -73,6 +76,13 @@ def settle(folder):
 def startup(folder):
     time, (pad,) = load(folder / "startup.dat", 1)
     return {"startup_us": measure.settling_time(time, pad, STARTUP, SETTLE_TOLERANCE) * 1e6}
+
+
+def supply(folder):
+    """Time from power-up until vbp stays within 5 mV of its value 4 us later."""
+    time, (vbp,) = load(folder / "supply.dat", 1)
+    window = (time >= POWER_UP - 20e-9) & (time <= BIAS_WINDOW)
+    return {"vbp_settle_ns": measure.settling_time(time[window], vbp[window], POWER_UP, BIAS_TOLERANCE) * 1e9}
 
 
 # WHOLE CIRCUIT
@@ -103,43 +113,79 @@ def printed(path):
     return found
 
 
+FUSE_CODE = 17  # the code of the function bench's fuse word
+CODE_TOLERANCE = 0.25  # codes, the trim bits read as a weighted sum of rail fractions
+VALID_LEVEL = 0.9  # fraction of vccd
+
+
+def read_error(values, name):
+    """|pad - want| of one read or release level, in volts."""
+    try:
+        pad, want = values[f"{name}_pad"], values[f"{name}_want"]
+    except KeyError as missing:
+        raise PostError(f"the log has no {missing.args[0]}") from None
+    if not (math.isfinite(pad) and math.isfinite(want)):
+        raise PostError(f"{name} is not a number")
+    return abs(pad - want)
+
+
+def number(values, name):
+    if name not in values or not math.isfinite(values[name]):
+        raise PostError(f"the log has no number for {name}")
+    return values[name]
+
+
 def function_checks(values):
-    """Count the passed checks: each read, and each release whose every forced level the pad followed."""
-
-    def error(name):
-        try:
-            pad, want = values[f"{name}_pad"], values[f"{name}_want"]
-        except KeyError as missing:
-            raise PostError(f"the log has no {missing.args[0]}") from None
-        if not (math.isfinite(pad) and math.isfinite(want)):
-            raise PostError(f"{name} is not a number")
-        return abs(pad - want)
-
-    reads = [error(f"read{index}") <= TOLERANCE for index in range(1, READS + 1)]
-    releases = [all(error(name) <= TOLERANCE for name in group) for group in RELEASES]
+    """Count the passed checks on bank A: each read, and each release whose every forced level the pad followed."""
+    reads = [read_error(values, f"read{index}") <= TOLERANCE for index in range(1, READS + 1)]
+    releases = [all(read_error(values, name) <= TOLERANCE for name in group) for group in RELEASES]
     return sum(reads) + sum(releases)
 
 
+def fuse_loaded(values, code=FUSE_CODE):
+    """True when the trim bits held the fuse word's code, with trim_valid high, through every read on bank B."""
+    low, high = number(values, "bank_b_code_min"), number(values, "bank_b_code_max")
+    return abs(low - code) <= CODE_TOLERANCE and abs(high - code) <= CODE_TOLERANCE \
+        and number(values, "bank_b_trim_valid") >= VALID_LEVEL
+
+
+def bank_b_reads(values):
+    """Count the reads on bank B within tolerance; none counts unless the fuse word's code was applied."""
+    reads = [read_error(values, f"bank_b_read{index}") <= TOLERANCE for index in range(1, READS + 1)]
+    return sum(reads) if fuse_loaded(values) else 0
+
+
 def function(folder):
-    return {"checks_passed": function_checks(printed(folder / "run.log"))}
+    values = printed(folder / "run.log")
+    return {"checks_passed": function_checks(values), "bank_b_reads": bank_b_reads(values),
+            "fuse_loaded": int(fuse_loaded(values))}
+
+
+UNPOWERED_NODE_CURRENT = 10e-9  # amperes, 0.1 mV on a 10 kohm node
+CHANNELS = 16
+
+
+def unpowered_currents(values):
+    """(worst node, worst pad) current in amperes while VDD is absent, from the printed nA, by magnitude."""
+    nodes = [abs(number(values, f"node{channel}_na")) for channel in range(CHANNELS)]
+    pads = [abs(number(values, name)) for name in ("pad_low_na", "pad_high_na")]
+    return max(nodes) * 1e-9, max(pads) * 1e-9
 
 
 def poweroff_checks(values, vdd):
-    """Count the passed checks of the bench that powers VDD before vccd and then loses vccd while active."""
-
-    def value(name):
-        if name not in values or not math.isfinite(values[name]):
-            raise PostError(f"the log has no number for {name}")
-        return values[name]
+    """Count the passed checks of the bench that powers VDD before vccd, loses vccd while active, and then
+    holds the nodes live with VDD absent."""
 
     def released(phase):
-        return abs(value(f"{phase}_low_pad") - 0.3) <= TOLERANCE and abs(value(f"{phase}_high_pad") - 0.75) <= TOLERANCE
+        return abs(number(values, f"{phase}_low_pad") - 0.3) <= TOLERANCE and \
+            abs(number(values, f"{phase}_high_pad") - 0.75) <= TOLERANCE
 
     checks = []
     for phase in ("early", "lost"):
-        checks += [value(f"{phase}_pd") >= 0.9 * vdd, value(f"{phase}_enable") <= 0.1 * vdd,
-                   value(f"{phase}_oe") <= 0.1 * vdd, released(phase)]
-    checks += [abs(value("early_idd")) <= POWERDOWN_CURRENT, abs(value("active_pad") - 0.6) <= TOLERANCE]
+        checks += [number(values, f"{phase}_pd") >= 0.9 * vdd, number(values, f"{phase}_enable") <= 0.1 * vdd,
+                   number(values, f"{phase}_oe") <= 0.1 * vdd, released(phase)]
+    checks += [abs(number(values, "early_idd")) <= POWERDOWN_CURRENT, abs(number(values, "active_pad") - 0.6) <= TOLERANCE]
+    checks += [unpowered_currents(values)[0] <= UNPOWERED_NODE_CURRENT, released("unpowered")]
     return sum(checks)
 
 
@@ -148,10 +194,40 @@ def poweroff(folder):
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
         raise PostError("SIGNOFF_VDD is not set to a number") from None
-    return {"checks_passed": poweroff_checks(printed(folder / "run.log"), vdd)}
+    values = printed(folder / "run.log")
+    node, pad = unpowered_currents(values)
+    return {"checks_passed": poweroff_checks(values, vdd), "unpowered_node_na": node * 1e9, "unpowered_pad_na": pad * 1e9}
 
 
-BENCHES = {"dcsweep": dcsweep, "ac": ac, "loop": loop, "function": function, "settle": settle, "startup": startup, "poweroff": poweroff}
+# SIXTEEN-CHANNEL BUS
+
+BANKS = ("a", "b")
+LEVELS = ("low", "high")  # the selected node at 0.3 and at 0.75 V
+CHARGE_EVENTS = ("enable_first", "across_new", "across_old", "within_new", "within_old",
+                 "across_back_new", "across_back_old", "disable", "enable")
+
+
+def leakage_errors(values):
+    """{bank_level: |read with the other nodes at the far end - read with all nodes equal|} in volts."""
+    return {f"{bank}_{level}": abs(number(values, f"bank_{bank}_mixed_{level}") - number(values, f"bank_{bank}_equal_{level}"))
+            for bank in BANKS for level in LEVELS}
+
+
+def leakage(folder):
+    errors = leakage_errors(printed(folder / "run.log"))
+    figures = {f"{name}_uv": error * 1e6 for name, error in errors.items()}
+    return {"leakage_uv": measure.worst(figures, "max")[1], **figures}
+
+
+def charge(folder):
+    """The largest charge, either sign, that a node gave or took at any event (fC)."""
+    values = printed(folder / "run.log")
+    charges = {event: abs(number(values, f"{event}_fc")) for event in CHARGE_EVENTS}
+    return {"charge_fc": measure.worst(charges, "max")[1]}
+
+
+BENCHES = {"dcsweep": dcsweep, "ac": ac, "loop": loop, "function": function, "settle": settle, "startup": startup,
+           "supply": supply, "poweroff": poweroff, "leakage": leakage, "charge": charge}
 
 
 def main(argv=None):

@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "trim.spice"
 
 BITS = 5
-CHANNEL = 3
+CHANNELS = 16
+CHANNEL = 3  # on bank A
 TRIM_TEMP = 25.0
 TRIM_SUPPLIES = {"vdd": 1.8, "vccd": 1.8, "vddio": 3.3}
 RAIL_MARGIN = 0.05  # volts
@@ -137,10 +138,11 @@ def kit_cells(names):
 def shifter_levels(code):
     """{node: True where the output sits at VDD} of every level shifter with channel 3 active at a code."""
     levels = {}
-    for channel in range(8):
+    for channel in range(CHANNELS):
         levels[f"en{channel}"] = channel == CHANNEL
-        levels[f"en_b{channel}"] = channel != CHANNEL
-    levels |= {"oe": True, "oe_b": False, "pd_b": True, "pd_vdd": False}
+        levels[f"en_n{channel}"] = channel != CHANNEL
+    levels |= {"sel_a": True, "sel_a_b": False, "sel_b": False, "sel_b_b": True}
+    levels |= {"oe": True, "oe_b": False, "pd_b": True, "pd_vdd": False, "boost_b": True, "boost_vdd": False}
     for bit in range(BITS):
         levels[f"t{bit}"] = bool(code >> bit & 1)
         levels[f"t_b{bit}"] = not code >> bit & 1

@@ -23,6 +23,8 @@ rsrc src inp 10k
 * CONTROL
 vpd pd 0 0
 vpdb pd_b 0 {vdd}
+vboost boost 0 0
+vboostb boost_b 0 {vdd}
 vt0 t0 0 {code0*vdd}
 vt1 t1 0 {code1*vdd}
 vt2 t2 0 {code2*vdd}
@@ -35,6 +37,6 @@ vtb3 t_b3 0 {(1-code3)*vdd}
 vtb4 t_b4 0 {(1-code4)*vdd}
 
 * BLOCK
-xbias vdd 0 ibias pd pd_b vbn vbp vbpc babt_bias
+xbias vdd 0 ibias pd pd_b boost boost_b vbn vbp vbpc babt_bias
 xcore vdd 0 inp out out vbn vbp vbpc pd t0 t1 t2 t3 t4 t_b0 t_b1 t_b2 t_b3 t_b4 babt_core
 cload out 0 12p

@@ -1,4 +1,4 @@
-BABT settling after a channel switch, 0.3 to 0.75 V and back
+BABT settling after a channel switch, within and across banks, over 0.3 to 0.75 V
 .include babt_bench.spice
 .include babt_seq.spice
 
@@ -10,35 +10,56 @@ vio vddio 0 {vddio}
 * CHANNELS
 vch1 src1 0 0.3
 vch6 src6 0 0.75
+vch9 src9 0 0.3
+vch14 src14 0 0.75
 vch0 src0 0 0.5
 vch2 src2 0 0.5
 vch3 src3 0 0.5
 vch4 src4 0 0.5
 vch5 src5 0 0.5
 vch7 src7 0 0.5
+vch8 src8 0 0.5
+vch10 src10 0 0.5
+vch11 src11 0 0.5
+vch12 src12 0 0.5
+vch13 src13 0 0.5
+vch15 src15 0 0.5
 
 * CONTROL
-* channel 1 from 0.2 us; the sequencer takes channel 6 at 5.01 us and channel 1 again at 7.01 us
+* Channel 1 from 0.2 us, then a new channel every 1.2 us from 3 us: 9 (bank B, same level), 14 (up,
+* bank B), 1 (down, B to A), 6 (up, bank A), 1 (down, bank A) and 14 (up, A to B). The first change
+* leaves the buffer's input alone on the bank switch's charge through the dead time at 0.3 V.
 vrst rst_n 0 pwl(0 0 100n 0 100.2n {vccd})
 ven en 0 pwl(0 0 200n 0 200.2n {vccd})
-vsel2 sel2 0 pwl(0 0 5u 0 5.0002u {vccd} 7u {vccd} 7.0002u 0)
-vsel1 sel1 0 pwl(0 0 5u 0 5.0002u {vccd} 7u {vccd} 7.0002u 0)
-vsel0 sel0 0 pwl(0 {vccd} 5u {vccd} 5.0002u 0 7u 0 7.0002u {vccd})
-vtc4 tc4 0 {vccd}
+vsel3 sel3 0 pwl(0 0 3u 0 3.0002u {vccd} 5.4u {vccd} 5.4002u 0 9u 0 9.0002u {vccd})
+vsel2 sel2 0 pwl(0 0 4.2u 0 4.2002u {vccd} 5.4u {vccd} 5.4002u 0 6.6u 0 6.6002u {vccd} 7.8u {vccd} 7.8002u 0 9u 0 9.0002u {vccd})
+vsel1 sel1 0 pwl(0 0 4.2u 0 4.2002u {vccd} 5.4u {vccd} 5.4002u 0 6.6u 0 6.6002u {vccd} 7.8u {vccd} 7.8002u 0 9u 0 9.0002u {vccd})
+vsel0 sel0 0 pwl(0 {vccd} 4.2u {vccd} 4.2002u 0 5.4u 0 5.4002u {vccd} 6.6u {vccd} 6.6002u 0 7.8u 0 7.8002u {vccd} 9u {vccd} 9.0002u 0)
+* trim code 16 from reset, no fuse word
+vtc4 tc4 0 0
 vtc3 tc3 0 0
 vtc2 tc2 0 0
 vtc1 tc1 0 0
 vtc0 tc0 0 0
+vload trim_load 0 0
+vfw5 fw5 0 0
+vfw4 fw4 0 0
+vfw3 fw3 0 0
+vfw2 fw2 0 0
+vfw1 fw1 0 0
+vfw0 fw0 0 0
+vfv fuse_valid 0 0
 
 * IP
-xdut vdd vccd vddio src0 src1 src2 src3 src4 src5 src6 src7
-+ d_ch_en0 d_ch_en1 d_ch_en2 d_ch_en3 d_ch_en4 d_ch_en5 d_ch_en6 d_ch_en7 d_oe d_pd
-+ d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 pad babt_bench
+xdut vdd vccd vddio src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 src12 src13 src14 src15
++ d_ch_en0 d_ch_en1 d_ch_en2 d_ch_en3 d_ch_en4 d_ch_en5 d_ch_en6 d_ch_en7
++ d_ch_en8 d_ch_en9 d_ch_en10 d_ch_en11 d_ch_en12 d_ch_en13 d_ch_en14 d_ch_en15
++ d_bank_en0 d_bank_en1 d_oe d_pd d_boost d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 pad babt_bench
 cload pad 0 12p
 
 .control
 save v(pad)
-tran 1n 9.01u 4.9u 1n
+tran 1n 10.21u 2.9u 1n
 wrdata settle.dat v(pad)
 .endc
 .end

@@ -28,7 +28,7 @@ def test_config_holds_the_crossings(tmp_path):
     config = tomllib.loads(text)
     assert config["include"] == "signoff/babt.toml"
     assert [corner["name"] for corner in config["corner"]] == ["ff_lowvdd", "ff_hot_highpass", "ss_cold_lowpass",
-                                                               "fs_hot_lowpass"]
+                                                               "fs_hot_lowpass", "fs_cold"]
     (tmp_path / "crossings.toml").write_text(text)
     names = [corner.name for corner in crossings.CROSSINGS]
     assert list(headroom.load_corners(tmp_path / "crossings.toml", names).values()) == list(crossings.CROSSINGS)
@@ -43,13 +43,16 @@ def test_crossings_are_not_signoff_corners():
 
 
 def test_spec_limits_known_answer():
-    assert crossings.spec_limits() == {"gain_error": "<= 1", "function": ">= 10", "phase_margin": ">= 55"}
+    assert crossings.spec_limits() == {"gain_error": "<= 1", "function": ">= 10", "function_bank_b": ">= 8",
+                                       "leakage": "<= 100", "phase_margin": ">= 55"}
 
 
 def test_spec_limits_missing_row_fails(tmp_path):
     (tmp_path / "limits.toml").write_text('[[spec]]\nname = "gain_error"\nmax = 1.0\n')
     with pytest.raises(CrossingError, match="no row function"):
         crossings.spec_limits(tmp_path / "limits.toml")
+    with pytest.raises(CrossingError, match="no row leakage"):
+        crossings.spec_limits(crossings.LIMITS_FILE)
 
 
 def test_loop_command_sets_input_and_load(tmp_path):
@@ -188,6 +191,7 @@ def test_headroom_failed_point_is_failed():
 def test_render_marks_failures_and_its_origin():
     corners = crossings.CROSSINGS[:1]
     results = {"ff_lowvdd": {"gain error (%)": Figure(0.178, "met"), "function (checks of 10)": Figure(7.0, "missed"),
+                             "bank B reads (of 8)": Figure(8.0, "met"), "leakage (uV)": Figure(0.27, "met"),
                              "PM at 0.3 V (deg)": Figure(error="not measured: timed out"),
                              "PM at 0.75 V (deg)": Figure(49.58, "missed")}}
     points = [point("ff_lowvdd", 0.3), point("ff_lowvdd", 0.75)]
@@ -200,9 +204,9 @@ def test_render_marks_failures_and_its_origin():
     row = next(line for line in text.splitlines() if line.startswith("ff_lowvdd  "))
     assert row.split()[1:] == ["ff", "125", "1.62", "low", "1.62", "3"]
     row = [line for line in text.splitlines() if line.startswith("ff_lowvdd ")][-1]
-    assert row.split()[1:] == ["0.178", "met", "7", "missed", "failed", "49.6", "missed", "0"]
+    assert row.split()[1:] == ["0.178", "met", "7", "missed", "8", "met", "0.27", "met", "failed", "49.6", "missed", "0"]
     assert "- ff_lowvdd PM at 0.3 V (deg): not measured: timed out" in text
     assert "- ff_lowvdd: PM at 0.75 V (deg) is 49.6 (limit >= 55)" in text
     assert "- ff_lowvdd: function (checks of 10) is 7 (limit >= 10)" in text
-    assert ("signoff sim build/crossings/crossings.toml dcsweep function --corner ff_lowvdd -j 1 "
+    assert ("signoff sim build/crossings/crossings.toml dcsweep function leakage --corner ff_lowvdd -j 1 "
             "--out build/crossings/ff_lowvdd/static") in text

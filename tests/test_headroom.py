@@ -9,7 +9,7 @@ from babt.headroom import HeadroomError, Point
 def operating_point(**changes):
     values = {"cs": 0.72, "dinp": 0.60, "dfb": 0.58, "y": 0.26, "vdd1": 1.79, "ia": 0.44, "ib": 0.50, "g": 0.47, "g5": 0.53,
               "out": 0.3031, "pcore": 0.3030, "pad": 0.3032, "vdd": 1.80,
-              "mux_n_gds": 4e-3, "mux_p_gds": 1e-3, "switch_n_gds": 0.08, "switch_p_gds": 0.02}
+              "mux_gds": 5e-3, "bank_gds": 2e-3, "switch_gds": 0.1}
     values.update(changes)
     return values
 
@@ -77,6 +77,7 @@ def test_derive_known_point():
     assert values["switch_ron"] == pytest.approx(40.0, rel=1e-6)
     assert values["switch_ron_gds"] == pytest.approx(10.0)
     assert values["mux_ron"] == pytest.approx(200.0)
+    assert values["bank_ron"] == pytest.approx(500.0)
     assert values["offset"] == pytest.approx(3.2e-3)
 
 
@@ -114,7 +115,7 @@ def test_failed_point_shows_failed():
 def test_parse_print_reads_values():
     values = headroom.parse_print(print_text(operating_point()))
     assert values["cs"] == pytest.approx(0.72)
-    assert values["mux_p_gds"] == pytest.approx(1e-3)
+    assert values["bank_gds"] == pytest.approx(2e-3)
 
 
 def test_parse_print_missing_value_fails():

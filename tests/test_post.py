@@ -88,16 +88,17 @@ def test_loop_two_pole_margin(tmp_path):
     assert post.loop(tmp_path)["pm_deg"] == pytest.approx(expected, abs=0.5)
 
 
-def test_settle_takes_the_slower_step_in_both_orders(tmp_path):
-    time = np.arange(4.9e-6, 9.01e-6, 1e-9)
-    for fast, slow in ((20e-9, 60e-9), (60e-9, 20e-9)):
-        pad = np.full_like(time, 0.3)
-        up = time >= post.SWITCHES[0]
-        pad[up] = 0.75 - 0.45 * np.exp(-(time[up] - post.SWITCHES[0]) / fast)
-        down = time >= post.SWITCHES[1]
-        pad[down] = 0.3 + 0.45 * np.exp(-(time[down] - post.SWITCHES[1]) / slow)
+def test_settle_takes_the_slowest_step_wherever_it_falls(tmp_path):
+    time = np.arange(2.9e-6, 10.21e-6, 1e-9)
+    levels = (0.3, 0.75) * 4
+    for slow_step in range(len(post.SWITCHES)):
+        pad = np.full_like(time, levels[0])
+        for step, start in enumerate(post.SWITCHES):
+            constant = 60e-9 if step == slow_step else 20e-9
+            after = time >= start
+            pad[after] = levels[step + 1] + (levels[step] - levels[step + 1]) * np.exp(-(time[after] - start) / constant)
         write(tmp_path / "settle.dat", time, pad)
-        expected = max(fast, slow) * math.log(0.45 / post.SETTLE_TOLERANCE)
+        expected = 60e-9 * math.log(0.45 / post.SETTLE_TOLERANCE)
         assert post.settle(tmp_path)["settle_ns"] == pytest.approx(expected * 1e9, rel=0.02)
 
 
@@ -149,6 +150,46 @@ def test_function_refuses_missing_and_garbled():
         post.function_checks(found)
 
 
+def bank_b_values(read_error=0.002, code=17.0, valid=1.0):
+    found = {"bank_b_code_min": code - 0.01, "bank_b_code_max": code + 0.01, "bank_b_trim_valid": valid}
+    for index in range(1, post.READS + 1):
+        found[f"bank_b_read{index}_want"] = 0.33 + 0.05 * index
+        found[f"bank_b_read{index}_pad"] = 0.33 + 0.05 * index + read_error
+    return found
+
+
+def test_bank_b_counts_every_read_with_the_fuse_code():
+    assert post.bank_b_reads(bank_b_values()) == 8
+    assert post.bank_b_reads(bank_b_values(read_error=-0.009)) == 8
+    assert post.bank_b_reads(bank_b_values(read_error=0.011)) == 0
+
+
+def test_bank_b_counts_a_missed_read():
+    found = bank_b_values()
+    found["bank_b_read5_pad"] -= 0.02
+    assert post.bank_b_reads(found) == 7
+
+
+def test_bank_b_counts_nothing_without_the_fuse_code():
+    assert post.bank_b_reads(bank_b_values(code=16.0)) == 0
+    assert post.bank_b_reads(bank_b_values(code=18.0)) == 0
+    assert post.bank_b_reads(bank_b_values(valid=0.0)) == 0
+    found = bank_b_values()
+    found["bank_b_code_max"] = 17.6
+    assert post.bank_b_reads(found) == 0
+
+
+def test_bank_b_refuses_missing_and_garbled():
+    found = bank_b_values()
+    del found["bank_b_read8_want"]
+    with pytest.raises(post.PostError):
+        post.bank_b_reads(found)
+    found = bank_b_values()
+    found["bank_b_trim_valid"] = math.nan
+    with pytest.raises(post.PostError):
+        post.bank_b_reads(found)
+
+
 def test_printed_reads_a_log_and_refuses_disagreement(tmp_path):
     (tmp_path / "run.log").write_text("read1_pad           =  3.01e-01\nnoise = x\nread1_pad = 3.01e-01\n")
     assert post.printed(tmp_path / "run.log")["read1_pad"] == pytest.approx(0.301)
@@ -168,29 +209,42 @@ def test_main_fails_on_bad_input(tmp_path, capsys):
 # POWER-OFF DEFAULT
 
 def poweroff_values():
-    found = {"early_idd": -0.02e-6, "active_pad": 0.602}
-    for phase in ("early", "lost"):
+    found = {"early_idd": -0.02e-6, "active_pad": 0.602, "pad_low_na": 0.2, "pad_high_na": -0.3}
+    for phase in ("early", "lost", "unpowered"):
         found |= {f"{phase}_pd": 1.8, f"{phase}_enable": 1e-6, f"{phase}_oe": 2e-6,
                   f"{phase}_low_pad": 0.301, f"{phase}_high_pad": 0.749}
+    for channel in range(post.CHANNELS):
+        found[f"node{channel}_na"] = 0.01 * (channel - 8)
     return found
 
 
 def test_poweroff_counts_every_check():
-    assert post.poweroff_checks(poweroff_values(), 1.8) == 10
+    assert post.poweroff_checks(poweroff_values(), 1.8) == 12
 
 
 def test_poweroff_catches_a_stuck_enable_and_a_leak():
     found = poweroff_values()
     found["lost_enable"] = 1.8
     found["early_idd"] = -5e-6
-    assert post.poweroff_checks(found, 1.8) == 8
+    assert post.poweroff_checks(found, 1.8) == 10
 
 
 def test_poweroff_catches_a_held_pad_at_either_level():
-    for level in ("lost_low_pad", "lost_high_pad"):
+    for level in ("lost_low_pad", "lost_high_pad", "unpowered_low_pad", "unpowered_high_pad"):
         found = poweroff_values()
         found[level] = 0.6
-        assert post.poweroff_checks(found, 1.8) == 9
+        assert post.poweroff_checks(found, 1.8) == 11
+
+
+def test_poweroff_catches_a_joined_node_of_either_sign():
+    for current in (11.0, -11.0):
+        found = poweroff_values()
+        found["node13_na"] = current
+        assert post.poweroff_checks(found, 1.8) == 11
+        assert post.unpowered_currents(found) == (pytest.approx(11e-9), pytest.approx(0.3e-9))
+    found = poweroff_values()
+    found["node0_na"] = 9.0
+    assert post.poweroff_checks(found, 1.8) == 12
 
 
 def test_poweroff_refuses_missing():
@@ -198,3 +252,102 @@ def test_poweroff_refuses_missing():
     del found["lost_oe"]
     with pytest.raises(post.PostError):
         post.poweroff_checks(found, 1.8)
+    found = poweroff_values()
+    del found["node15_na"]
+    with pytest.raises(post.PostError):
+        post.poweroff_checks(found, 1.8)
+    found = poweroff_values()
+    found["pad_high_na"] = math.nan
+    with pytest.raises(post.PostError):
+        post.unpowered_currents(found)
+
+
+# SIXTEEN-CHANNEL BUS
+
+def leakage_values(shift=2e-6):
+    found = {}
+    for bank in post.BANKS:
+        for level, volts in zip(post.LEVELS, (0.3, 0.75)):
+            found[f"bank_{bank}_equal_{level}"] = volts + 0.0004
+            found[f"bank_{bank}_mixed_{level}"] = volts + 0.0004 + shift
+    return found
+
+
+def test_leakage_known_shift_in_microvolts(tmp_path):
+    found = leakage_values()
+    found["bank_b_mixed_low"] -= 9e-6  # 7 uV the other way
+    (tmp_path / "run.log").write_text("".join(f"{name} = {value:.9f}\n" for name, value in found.items()))
+    figures = post.leakage(tmp_path)
+    assert figures["leakage_uv"] == pytest.approx(7.0, abs=0.01)
+    assert figures["a_low_uv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["b_low_uv"] == pytest.approx(7.0, abs=0.01)
+
+
+def test_leakage_worst_in_either_bank():
+    for bank in post.BANKS:
+        found = leakage_values()
+        found[f"bank_{bank}_equal_high"] += 50e-6
+        errors = post.leakage_errors(found)
+        assert max(errors.values()) == pytest.approx(48e-6)
+        assert errors[f"{bank}_high"] == pytest.approx(48e-6)
+
+
+def test_leakage_refuses_missing_and_garbled():
+    found = leakage_values()
+    del found["bank_a_equal_low"]
+    with pytest.raises(post.PostError):
+        post.leakage_errors(found)
+    found = leakage_values()
+    found["bank_b_mixed_high"] = math.nan
+    with pytest.raises(post.PostError):
+        post.leakage_errors(found)
+
+
+def charge_log(tmp_path, charges):
+    (tmp_path / "run.log").write_text("".join(f"{event}_fc = {value}\n" for event, value in charges.items()))
+
+
+def test_charge_takes_the_largest_of_either_sign(tmp_path):
+    charges = {event: 10.0 * (index + 1) for index, event in enumerate(post.CHARGE_EVENTS)}
+    charge_log(tmp_path, charges)
+    assert post.charge(tmp_path)["charge_fc"] == pytest.approx(90.0)
+    charges["within_old"] = -120.0
+    charge_log(tmp_path, charges)
+    assert post.charge(tmp_path)["charge_fc"] == pytest.approx(120.0)
+    charges = dict(reversed(list(charges.items())))
+    charge_log(tmp_path, charges)
+    assert post.charge(tmp_path)["charge_fc"] == pytest.approx(120.0)
+
+
+def test_charge_refuses_missing_and_garbled(tmp_path):
+    charges = {event: 1.0 for event in post.CHARGE_EVENTS}
+    del charges["disable"]
+    charge_log(tmp_path, charges)
+    with pytest.raises(post.PostError):
+        post.charge(tmp_path)
+    charges["disable"] = "nan"
+    charge_log(tmp_path, charges)
+    with pytest.raises(post.PostError):
+        post.charge(tmp_path)
+
+
+def test_supply_bias_settling_known_constant(tmp_path):
+    time = np.arange(0, 14e-6, 1e-9)
+    vbp = np.where(time < post.POWER_UP, 0.0, 1.0 - np.exp(-(time - post.POWER_UP) / 80e-9))
+    vbp[time > 8e-6] = 0.0  # the bench powers down after the window
+    write(tmp_path / "supply.dat", time, vbp)
+    expected = 80e-9 * math.log(1.0 / post.BIAS_TOLERANCE)
+    assert post.supply(tmp_path)["vbp_settle_ns"] == pytest.approx(expected * 1e9, rel=0.02)
+
+
+def test_supply_bias_settling_from_above(tmp_path):
+    time = np.arange(0, 6e-6, 1e-9)
+    vbp = np.where(time < post.POWER_UP, 0.0, 1.0 + 0.3 * np.exp(-(time - post.POWER_UP) / 40e-9))
+    write(tmp_path / "supply.dat", time, vbp)
+    expected = 40e-9 * math.log(0.3 / post.BIAS_TOLERANCE)
+    assert post.supply(tmp_path)["vbp_settle_ns"] == pytest.approx(expected * 1e9, rel=0.02)
+
+
+def test_supply_refuses_missing(tmp_path):
+    with pytest.raises(post.PostError):
+        post.supply(tmp_path)

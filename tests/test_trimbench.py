@@ -25,10 +25,13 @@ def test_levels_follow_code_and_channel():
     levels = shifter_levels(0b10110)
     assert [levels[f"xdut.xtop.t{bit}"] for bit in range(5)] == [False, True, True, False, True]
     assert [levels[f"xdut.xtop.t_b{bit}"] for bit in range(5)] == [True, False, False, True, False]
-    assert [levels[f"xdut.xtop.en{channel}"] for channel in range(8)] == [c == 3 for c in range(8)]
+    assert [levels[f"xdut.xtop.en{channel}"] for channel in range(16)] == [c == 3 for c in range(16)]
+    assert [levels[f"xdut.xtop.en_n{channel}"] for channel in range(16)] == [c != 3 for c in range(16)]
+    assert levels["xdut.xtop.sel_a"] is True and levels["xdut.xtop.sel_b"] is False
     assert levels["xdut.xtop.pd_vdd"] is False and levels["xdut.xtop.pd_b"] is True
     assert levels["xdut.xtop.oe"] is True and levels["xdut.xtop.oe_b"] is False
-    assert len(levels) == 30
+    assert levels["xdut.xtop.boost_vdd"] is False and levels["xdut.xtop.boost_b"] is True
+    assert len(levels) == 52
 
 
 def test_levels_at_rails_pass():
@@ -233,10 +236,12 @@ def drift(temp):
 
 def stand_in(folder, metastable=None):
     shifters = []
-    for channel in range(8):
+    for channel in range(16):
         on = channel == 3
-        shifters += [f"een{channel} en{channel} 0 vdd 0 {int(on)}", f"eenb{channel} en_b{channel} 0 vdd 0 {int(not on)}"]
-    shifters += ["eoe oe 0 vdd 0 1", "eoeb oe_b 0 vdd 0 0", "epdb pd_b 0 vdd 0 1", "epd pd_vdd 0 vdd 0 0"]
+        shifters += [f"een{channel} en{channel} 0 vdd 0 {int(on)}", f"eenn{channel} en_n{channel} 0 vdd 0 {int(not on)}"]
+    shifters += ["esela sel_a 0 vdd 0 1", "eselab sel_a_b 0 vdd 0 0", "eselb sel_b 0 vdd 0 0", "eselbb sel_b_b 0 vdd 0 1"]
+    shifters += ["eoe oe 0 vdd 0 1", "eoeb oe_b 0 vdd 0 0", "epdb pd_b 0 vdd 0 1", "epd pd_vdd 0 vdd 0 0",
+                 "eboostb boost_b 0 vdd 0 1", "eboost boost_vdd 0 vdd 0 0"]
     for bit in range(5):
         shifters += [f"en{bit} n{bit} 0 b{bit} 0 {{1/vccd}}", f"et{bit} t{bit} 0 n{bit} 0 {{vdd}}", f"etb{bit} t_b{bit} 0 vdd t{bit} 1"]
     if metastable:

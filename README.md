@@ -1,27 +1,36 @@
 # BABT analog test bus
 
 BABT brings internal bias, reference and regulator nodes of a SKY130 processor die to one
-analog pad, where the production tester reads them. An 8:1 transmission-gate multiplexer of
-low-threshold devices picks one node, and a trimmed unity-gain buffer copies it to the pad.
-The buffer is a two-stage Miller amplifier whose input cascodes are bootstrapped from the
-input pair's common source. A SystemVerilog sequencer switches channels break-before-make
-and powers the bus down with the pad released. The offset is trimmed by a five-bit current
-DAC, whose code the tester chooses with `babt.trim` and fuses.
+analog pad, where the production tester reads them. Two banks of eight low-threshold nfet
+switches pick one node, a bank switch joins that bank's bus to the buffer, and a trimmed
+unity-gain buffer copies it to the pad. The buffer is a two-stage Miller amplifier whose input
+cascodes are bootstrapped from the input pair's common source. A SystemVerilog sequencer
+switches channels and banks break-before-make, powers the bus down with the pad released, and
+holds the trim code, which it reads from the die's fuse word or takes from the tester. The
+offset is trimmed by a five-bit current DAC, whose code the tester chooses with `babt.trim`
+and fuses.
 
-The bus works from 1.62 to 1.98 V and -40 to 125 C, over inputs of 0.3 to 0.75 V.
+The bus works from 1.62 to 1.98 V and -40 to 125 C, over inputs of 0.3 to 0.75 V. Every
+signal switch is an nfet_01v8_lvt alone, so no node, bus or pad is joined to another while
+VDD is absent.
 
 ```
- vccd domain                      VDD domain
- +-----------+  ch_en[7:0]  +-----------+ en, en_b  +-----------+
- | babt_seq  |--pd, oe ---->| 15 x      |---------->| babt_mux8 |<-- ch[7:0]  (10 kohm nodes)
- | (RTL)     |--trim[4:0]-->| lvlshift  |           +-----+-----+
- +-----------+              +-----+-----+                 | bus
-   clk rst_n en sel[2:0]          | pd, trim      +-------v----------------+      +------------+
-   trim_code[4:0]                 +-------------->| babt_core              | out  | babt_outsw |--+-- pad
-                                                  |  babt_buffer (Cc, Rz)  |----->|            |  |  12 pF + ESD pad
- ibias (10 uA in) --> babt_bias --vbn, vbp, vbpc->|  babt_trimdac          |      +------------+  |
-                                                  +-------^----------------+                      |
-                                                          +------------------- fb ----------------+
+ vccd domain                       VDD domain
+ +------------+ ch_en[15:0]  +-----------+ en     +-----------+ bus_a
+ | babt_seq   |--bank_en---->| 26 x      |------->| babt_mux8 |<-- ch[7:0]   (10 kohm nodes)
+ | (RTL)      |--pd, oe ---->| lvlshift  |        | bank A    |------+
+ |            |--boost ----->|           |        +-----------+      |   +-----------+ inp
+ |            |--trim[4:0]-->|           |------->| babt_mux8 |------+-->| babt_bank |-----+
+ +------------+              +-----+-----+  en    | bank B    | bus_b    +-----------+     |
+   clk rst_n en sel[3:0]           | pd, boost,   +-----------+<-- ch[15:8]                |
+   trim_code trim_load             | trim             +------------------------------------+
+   fuse_word fuse_valid            |                  |
+                                   |          +-------v----------------+      +------------+
+ ibias (10 uA in) --> babt_bias ---+--------->| babt_core              | out  | babt_outsw |--+-- pad
+                      vbn, vbp, vbpc          |  babt_buffer (Cc, Rz)  |----->|            |  |  12 pF + ESD pad
+                                              |  babt_trimdac          |      +------------+  |
+                                              +-------^----------------+                      |
+                                                      +------------------- fb ----------------+
 ```
 
 ## Results
@@ -80,15 +89,16 @@ which comes after this release.
 
 | Block | Ports | Job |
 |---|---|---|
-| babt_bias | vdd vss ibias pd pd_b vbn vbp vbpc | Mirror chain from the 10 uA reference sunk at ibias, with its own header |
+| babt_bias | vdd vss ibias pd pd_b boost boost_b vbn vbp vbpc | Mirror chain from the 10 uA reference sunk at ibias, with its own header and a filter bypass for the first 200 ns after power-up |
 | babt_buffer | vdd vss inp fb out ia ib vbn vbp pd | Two-stage Miller amplifier with bootstrapped input cascodes and a header for each stage |
 | babt_trimdac | vdd vss t[4:0] t_b[4:0] ia ib vbp vbpc pd | Five binary-weighted current bits, each steered to ia or ib |
 | babt_core | vdd vss inp fb out vbn vbp vbpc pd t[4:0] t_b[4:0] | Buffer and trim DAC, the drawn core |
-| babt_mux8 | ch[7:0] en[7:0] en_b[7:0] bus vdd vss | Eight transmission gates onto one bus |
-| babt_outsw | out pad oe oe_b vdd vss | Series output switch inside the loop, feedback sensed on the pad side |
+| babt_mux8 | ch[7:0] en[7:0] bus vss | Eight nfet_01v8_lvt switches onto one bank bus, used for both banks |
+| babt_bank | bus_a bus_b inp sel_a sel_a_b sel_b sel_b_b vss | The selected bank bus to the buffer's input, with a dummy on each complement |
+| babt_outsw | out pad oe vss | Series output switch inside the loop, feedback sensed on the pad side |
 | babt_lvlshift | in vccd vdd vss q q_b | Cross-coupled shifter from vccd to VDD, q high while vccd is absent |
-| babt_top | vdd vss vccd ibias ch[7:0] ch_en_n[7:0] oe_n pd trim[4:0] pad | The bus, with fifteen shifters (not a listed cell) |
-| babt_seq (RTL) | clk rst_n en sel[2:0] trim_code[4:0] to ch_en[7:0] pd oe trim[4:0] ready | Sequencer, 50 MHz |
+| babt_top | vdd vss vccd ibias ch[15:0] ch_en_n[15:0] bank_en_n[1:0] oe_n pd boost trim[4:0] pad | The bus, with 26 shifters (not a listed cell) |
+| babt_seq (RTL) | clk rst_n en sel[3:0] trim_code[4:0] trim_load fuse_word[5:0] fuse_valid to ch_en[15:0] bank_en[1:0] pd oe boost trim[4:0] trim_valid trim_override fuse_error ready | Sequencer and trim register, 50 MHz |
 
 The datasheet is `doc/datasheet.rst`. The design review is `doc/design_review.rst`.
 
@@ -98,7 +108,8 @@ Two commands set up and run everything on a fresh machine, from the project's ro
 
 - `make sim` builds the sequencer, the DAC netlist and the core's layout, installs the Python
   packages, and simulates the whole circuit at tt under the sequencer, printing each
-  channel's read (`readN_pad` against `readN_want`) and each pad release.
+  channel's read on bank A (`readN_pad` against `readN_want`) and on bank B
+  (`bank_b_readN_pad`), the trim code that the fuse word loaded, and each pad release.
 - `make test` is what CI runs: pytest, then `signoff run` whole on each configuration in
   `signoff/` (`babt.toml` and `babt_core.toml`), then `signoff/pending`. On a clean clone
   of commit c1d7043 with an empty HOME the whole of `.ci/run` took 27 min 28 s on 8 cores
