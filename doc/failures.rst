@@ -157,3 +157,43 @@ more and function at 10 of 10, so no row saw the lost bootstrap and the fault wa
 miss. The bootstrap bench now reads the pair's VDS at both ends of the input range at every
 corner. Its project row asks for 3 kT/q (3.94 kT/q at ff_hot is the design's lowest), and the
 fault reads 0.91 to 1.38 kT/q.
+
+Buffer input left alone through a bank change
+---------------------------------------------
+The first bank switch was a pair of plain nfet_01v8_lvt switches. Through the 40 ns dead time of
+a bank change the buffer's input is held only by the pair's gate, whose capacitance the loop
+bootstraps from the common source. The channel charge that the opening switch left on inp
+therefore came back through the loop, and the buffer ran below its input range. With a bank
+change at 0.3 V (channel 1 to channel 9) in the settling bench, inp fell to 0.184 V at ff_hot
+and 0.006 V at ss_cold before the new channel closed (``signoff sim signoff/babt.toml settle``
+on a copy of the project with inp probed, extracted core). A dummy of half the switch's width
+on each bank's complement now takes that charge back, and inp falls by 28 mV at ff_hot and
+14 mV at ss_cold through the dead time. The settling bench keeps that bank change as its first
+step at every corner.
+
+At ss_cold the pad still dips to about 0.18 V when bank B first closes, because bank B's bus
+has never been connected and sits at -0.26 V. The bench starts from an operating point with the
+sequencer's outputs undefined (half vccd), so the amplifier is part-way on. Powering it down in
+the first 50 ns drags the floating input to -0.5 V through the pair's gate, and the idle bus
+follows through its bank switch. The charge that a node gives at the first connection of such
+a bus is in the charge bench (enable_first and across_new).
+
+Bias bypass of two cycles
+-------------------------
+The bias filter resistor was first bypassed for two cycles (40 ns) after pd fell, so that vbp
+would settle in tens of nanoseconds. It did not. With and without the bypass, vbp reached 5 mV of
+its final value in 475 and 538 ns at tt, and in 530 and 592 ns at ff_hot, and the peak VDD
+current did not move (1.72 and 1.70 mA at tt). The peak comes a few nanoseconds after pd falls,
+while vbp is still near 0 V, and after the bypass the approach is set by the 10 uA reference
+diode's own gm into 13 pF of gates (about 65 ns a time constant), not by the 12 kohm resistor.
+The bypass now lasts ten cycles (200 ns), which brings vbp within 5 mV in 227 ns at tt and
+351 ns at ff_hot and halves the charge drawn above the active current in the first microsecond
+(``signoff sim signoff/babt.toml supply``, extracted core). Tens of nanoseconds would need a
+larger current into vbp than the reference gives, and no row depends on it.
+
+Channel switch over 2 kohm at fs and -40 C
+------------------------------------------
+The nfet-only channel switch was first W 4. The review of that change found 1.78 kohm at 0.75 V
+at fs, -40 C, 1.62 V, a pairing of the ranges that the sign-off corners leave out, and 2.12 kohm
+on one of 20 mismatch samples, above the 2 kohm target. The switch is now W 5, which gives
+1.26 kohm there in a single-device operating point. The crossing fs_cold joins the crossings table.
