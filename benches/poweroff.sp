@@ -59,6 +59,8 @@ cload pad 0 12p
 
 * PAD DRIVER
 * forces 0.3 V and then 0.75 V through 10 kohm in each window where the pad must be released
+* The pad's 12 pF charges through the 10 kohm in about 125 ns, so each pad current is taken over
+* 1.5 us after its step, when the charging current has fallen under a nanoampere.
 vdrv drv 0 pwl(0 0.3 1u 0.3 1.0002u 0.75 2u 0.75 2.0002u 0.5 8.2u 0.5 8.2002u 0.3 9.2u 0.3 9.2002u 0.75
 + 10.2u 0.75 10.2002u 0.3 12.6u 0.3 12.6002u 0.75)
 rdrv drv pad 10k
@@ -67,7 +69,7 @@ rdrv drv pad 10k
 save v(pad) v(drv) v(vdd) i(vdd) i(vdrv) v(xdut.xtop.pd_vdd) v(xdut.xtop.oe) v(xdut.xtop.en3) v(xdut.xtop.en0)
 save i(vch0) i(vch1) i(vch2) i(vch3) i(vch4) i(vch5) i(vch6) i(vch7)
 save i(vch8) i(vch9) i(vch10) i(vch11) i(vch12) i(vch13) i(vch14) i(vch15)
-tran 2n 13.6u 0 2n
+tran 2n 14.6u 0 2n
 meas tran early_pd min v(xdut.xtop.pd_vdd) from=0.5u to=1.95u
 meas tran early_enable max v(xdut.xtop.en3) from=0.5u to=1.95u
 meas tran early_oe max v(xdut.xtop.oe) from=0.5u to=1.95u
@@ -100,9 +102,9 @@ meas tran node13_current avg i(vch13) from=11.6u to=12.5u
 meas tran node14_current avg i(vch14) from=11.6u to=12.5u
 meas tran node15_current avg i(vch15) from=11.6u to=12.5u
 meas tran unpowered_low_current avg i(vdrv) from=11.6u to=12.5u
-meas tran unpowered_high_current avg i(vdrv) from=12.7u to=13.5u
+meas tran unpowered_high_current avg i(vdrv) from=14.1u to=14.5u
 meas tran unpowered_low_pad find v(pad) at=12.59u
-meas tran unpowered_high_pad find v(pad) at=13.59u
+meas tran unpowered_high_pad find v(pad) at=14.59u
 let node0_na = -node0_current * 1e9
 let node1_na = -node1_current * 1e9
 let node2_na = -node2_current * 1e9
