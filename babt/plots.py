@@ -69,7 +69,7 @@ def settling():
         axis.plot(time * 1e6, pad, label=corner)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("pad (V)")
-    axis.set_title("Channel switches within and across banks, 0.3 V to 0.75 V, 12 pF")
+    axis.set_title("Switches within and across banks, 12 pF")
     axis.grid(True, alpha=0.3)
     axis.legend()
     finish(figure, "settling.png")

@@ -212,3 +212,142 @@ Checked by the reviewers with no fault found: settling (101 to 209 ns, tails und
 (67 to 102 uV), PSRR, power-down and active current, the replica sink, and the mismatch of
 the shift devices and sources. Note that this kit's ``fs`` section is slow nfet and fast pfet,
 as the corner fs_hot means it.
+
+Review of the first release and of the sixteen-channel plan
+-----------------------------------------------------------
+
+The first release was read for faults between its blocks (R9 to R12), and the plan for a
+second bank of channels and the fuse read path was worked by hand against the specification
+(B1 to B5). Neither review ran a simulation. Figures in the last column come from the
+sign-off run of the clean-clone CI at commit 4fd3962 unless another run is named. In it the
+core is extracted and the other blocks are schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 10 30 31
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R9
+     - The node supplies the pair's gate charge (about 0.45 pC) and the bus's charge sharing at
+       every enable, disable and channel change
+     - costs the node a disturbance, no row fails
+     - The built order of power and switches is kept. A charge bench integrates the node's
+       source current over each event, and the datasheet gives every figure for the
+       integrator. The project row charge holds the largest at 1 pC.
+     - charge bench at every corner: 262 fC at worst (ss_cold, a bank A node at the first
+       connection of bus A), 131 to 149 fC for changes and enables on a used bus
+   * - R10
+     - With VDD absent and the nodes live, the channel pfets forward-bias their drain junctions
+       into wells at 0 V and join the nodes, and the output switch's pfet ties the pad to the buffer
+     - breaks the nodes of a die whose bus supply lags
+     - Every channel, bank and output switch is an nfet_01v8_lvt alone, so the datasheet needs
+       no supply order. That change was reviewed before it was built (N1 to N4 below).
+     - power-off bench, phase with VDD at 0 V, vccd up and the nodes at 0.3 and 0.75 V: worst
+       node 0.058 nA at ff_hot, 12 of 12 checks at every corner
+   * - R11
+     - The core's mirror halves do not share a centroid (1.5 um apart)
+     - costs offset margin under a gradient
+     - Not mended in this release. The mirror is redrawn ABBA with dummies when every block is
+       drawn, and the item stands in ``signoff/pending``.
+     - none yet; the offset row on the present core reads 0.815 mV at worst
+   * - R12
+     - vbp at 0 V in power-down starts every pfet that it drives fully on at power-up
+     - costs a supply surge at every enable
+     - The sequencer's boost shorts the bias filter resistor for ten cycles (200 ns) after pd
+       falls. It halves the surge's charge and vbp's settling time but leaves the peak, which
+       comes while vbp is still near 0 V (N4 below).
+     - supply bench: peak 1.72 mA at tt and 2.65 mA at ff_hot, vbp within 5 mV in 227 to
+       413 ns (``signoff sim`` of the supply bench at every corner, commit 826c707)
+   * - B1
+     - An idle bank bus held at vss leaves its open switches at VGS of 0 V
+     - costs a small error on every node
+     - The idle bank bus floats. Its junctions pull it towards vss at 125 C (N3), which keeps
+       its switches at VGS of 0 V or below.
+     - leakage bench: 0.77 uV at worst (ff_hot), either bank, against the project row's 100 uV
+   * - B2
+     - Powering up before closing the channel moves the same charge and slows start-up
+     - costs start-up margin
+     - The built order is kept, and vbp falls with ibias (R12).
+     - start-up row: 0.24 to 0.42 us; charge bench
+   * - B3
+     - A fuse word that comes late, never, torn or with bad parity goes unflagged
+     - breaks the offset on a die
+     - trim_valid and fuse_error outputs, fuse_valid through two flops, the word read on the
+       clock after, once a reset, and trim_load with trim_override
+     - sequencer bench with the late, never, torn, bad-parity and override cases: 0 failures;
+       the planted fault fuse_valid_unsynchronised gives 3,643
+   * - B4
+     - The input pole budget was short and the leakage budget counted junctions only
+     - costs margin
+     - Input pole kept above 30 MHz with 0.2 pF of wire on each bank bus. The leakage bench
+       reads both banks with the neighbours at the far end of the range.
+     - bandwidth row: 12.5 MHz at worst (fs_hot, 0.3 V), down from 14.6 MHz on eight channels;
+       leakage 0.77 uV at worst
+   * - B5
+     - CI time was undercounted for the larger top cell
+     - costs the 30-minute aim
+     - Both banks are read in the one function bench. One trim sample on the sixteen-channel
+       top was timed first: 24.0 and 30.8 s of CPU for two samples at tt, against 25.2 s on
+       eight channels.
+     - whole CI on a clean clone, timed in the closing run
+
+Review of the switch change
+---------------------------
+
+Every signal switch was made an nfet_01v8_lvt alone (R10), each bank switch got its own
+sequencer output, and the bias bypass came from the sequencer. One reviewer, given only the
+specification and the changed plan, worked the worst corners and the crossings that the ranges
+allow with small ngspice decks of their own, and by hand for the logic and supply order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 10 30 31
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - N1
+     - A W 4 channel switch reads 1.78 kohm at 0.75 V at fs, -40 C, 1.62 V, and 2.12 kohm on one
+       of 20 mismatch samples, over the 2 kohm target
+     - costs margin
+     - Channel switch W 5: 1.26 kohm there in a single-device operating point. fs at -40 C joins
+       the crossings.
+     - ``make crossings`` at fs_cold: every figure met; ``make headroom``: mux R_on 1,116 ohm at
+       ss_cold, 0.75 V (schematic)
+   * - N2
+     - Through the dead time of a bank change inp floats alone on the opening bank switch's
+       charge and falls to 0.131 V at ff_hot from a 0.3 V channel
+     - costs margin, no bench had a bank change
+     - Half-width dummies on each bank's complement. Our settling bench on the plain switch read
+       inp at 0.184 V (ff_hot) and 0.006 V (ss_cold); with the dummies inp falls by 28 and 14 mV
+       through the dead time (see the design failures).
+     - settling bench, first step a bank change at 0.3 V, at every corner: 80 to 100 ns for that
+       step, 192 ns for the row
+   * - N3
+     - The idle bank bus does not float between its own nodes: at ff, 125 C its junctions pull it
+       to about 0.17 V, so its switches sit at VGS of -0.17 V, not -0.3 V
+     - minor, no row affected
+     - The datasheet says so. No circuit change is needed, since the error is microvolts.
+     - leakage bench: 0.77 uV at ff_hot
+   * - N4
+     - The 40 ns bypass does not make vbp settle in tens of nanoseconds, and it leaves the
+       peak current, because the 10 uA diode's gm into 13 pF sets the approach
+     - minor, no row affected
+     - Bypass lengthened to ten cycles (200 ns), which halves vbp's settling time and the surge's
+       charge. Tens of nanoseconds would need more current into vbp than the reference gives.
+     - supply bench: vbp within 5 mV in 475 ns with 40 ns and 227 ns with 200 ns at tt
+
+Checked by the reviewer with no fault found: the output switch's R_on (42 to 46 ohm at W 120),
+the input pole with the bank switch (38 to 51 MHz), the leakage into a 10 kohm node (under
+1 nA), VDD absent with vccd and live nodes, vccd absent with VDD up, the pad in power-down with
+0.75 V forced (150 nA through the output switch at ff_hot), break-before-make on both levels,
+charge injection at a change within a bank (20 mV or less on the bus), and the nfet-only
+switches' effect on PSRR, gain error and offset. Not checked by the reviewer: the CI time, and
+vccd ramping without reset, which the datasheet now covers by requiring rst_n low while vccd
+ramps.

@@ -169,10 +169,10 @@ and 0.006 V at ss_cold before the new channel closed (``signoff sim signoff/babt
 on a copy of the project with inp probed, extracted core). A dummy of half the switch's width
 on each bank's complement now takes that charge back, and inp falls by 28 mV at ff_hot and
 14 mV at ss_cold through the dead time. The settling bench keeps that bank change as its first
-step at every corner.
+step at every corner, where it settles in 80 to 100 ns (sign-off run at commit 4fd3962).
 
-At ss_cold the pad still dips to about 0.18 V when bank B first closes, because bank B's bus
-has never been connected and sits at -0.26 V. The bench starts from an operating point with the
+At ss_cold inp still dips to 0.18 V, and the pad to 0.22 V, when bank B first closes, because
+bank B's bus has never been connected and sits at -0.26 V. The bench starts from an operating point with the
 sequencer's outputs undefined (half vccd), so the amplifier is part-way on. Powering it down in
 the first 50 ns drags the floating input to -0.5 V through the pair's gate, and the idle bus
 follows through its bank switch. The charge that a node gives at the first connection of such

@@ -35,55 +35,68 @@ VDD is absent.
 
 ## Results
 
-The figures below come from the release check, `signoff run --release` on
-`signoff/babt.toml` (kind models) and `signoff/babt_core.toml` (kind analog) at commit
-ce5ab91, at tt, ss_cold, ff_hot and fs_hot. Both ended SIGNOFF PASS. In both runs the core
-(buffer and trim DAC) is its extraction from the drawn layout, and the bias, mux, output
-switch and level shifters around it are schematics, so the source column reads "extracted
-core". The mismatch rows use 20 fixed seeds a corner.
+The figures below come from `signoff run` on `signoff/babt.toml` (kind models) and
+`signoff/babt_core.toml` (kind analog) in the clean-clone CI run at commit 4fd3962, at tt,
+ss_cold, ff_hot and fs_hot. Every row was met in both. In both runs the core (buffer and trim
+DAC) is its extraction from the drawn layout, and the bias, both mux banks, the bank switch,
+the output switch and the level shifters around it are schematics with estimated wire loads,
+so the source column reads "extracted core". The mismatch rows use 20 fixed seeds a corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Offset after trim, 0.6 V, worst of 20 seeds | <= 3 mV | 0.311 mV | 0.719 mV | 0.737 mV | 0.659 mV | extracted core | met |
-| Settling to 1 mV after a switch | <= 500 ns | 155.4 ns | 136.6 ns | 179.8 ns | 191.1 ns | extracted core | met |
+| Offset after trim, 0.6 V, worst of 20 seeds | <= 3 mV | 0.322 mV | 0.815 mV | 0.776 mV | 0.577 mV | extracted core | met |
+| Settling to 1 mV after a switch, within and across banks | <= 500 ns | 159.5 ns | 134.4 ns | 181.5 ns | 192.1 ns | extracted core | met |
 | Gain error, 0.3 to 0.75 V | <= 1.0 % | 0.147 % | 0.138 % | 0.181 % | 0.197 % | extracted core | met |
-| -3 dB bandwidth, 12 pF, worst input | >= 10 MHz | 20.9 MHz | 36.6 MHz | 17.8 MHz | 14.6 MHz | extracted core | met |
-| Phase margin, 2 to 15 pF, worst load and input | >= 55 deg | 70.2 deg | 74.6 deg | 60.9 deg | 70.9 deg | extracted core | met |
+| -3 dB bandwidth, 12 pF, worst input | >= 10 MHz | 16.5 MHz | 17.8 MHz | 15.8 MHz | 12.5 MHz | extracted core | met |
+| Phase margin, 2 to 15 pF, worst load and input | >= 55 deg | 71.3 deg | 76.3 deg | 61.9 deg | 71.4 deg | extracted core | met |
 | PSRR at 10 kHz, worst input | >= 50 dB | 72.8 dB | 64.4 dB | 78.2 dB | 69.4 dB | extracted core | met |
 | VDD current, active | <= 0.8 mA | 0.396 mA | | | | extracted core | met (tt row) |
-| VDD current, power-down | <= 2 uA | | | 0.023 uA | | extracted core | met (ff_hot row) |
-| Function, typical corner | 10 of 10 | 10 | | | | extracted core | met |
-| Function, every corner | 10 of 10 | 10 | 10 | 10 | 10 | extracted core | met |
-| Start-up out of power-down, 0.3 V channel | <= 5 us | 0.268 us | 0.244 us | 0.309 us | 0.375 us | extracted core | met |
-| Power-off behaviour (project row) | 10 of 10 | 10 | 10 | 10 | 10 | extracted core | met |
-| Phase margin at 1.62 V, 15 pF (project row) | >= 55 deg | | | 60.3 deg | | extracted core | met (ff_hot row) |
+| VDD current, power-down | <= 2 uA | | | 0.028 uA | | extracted core | met (ff_hot row) |
+| Function on bank A, typical corner | 10 of 10 | 10 | | | | extracted core | met |
+| Function on bank A, every corner | 10 of 10 | 10 | 10 | 10 | 10 | extracted core | met |
+| Reads on bank B with the fused trim code | 8 of 8 | 8 | 8 | 8 | 8 | extracted core | met |
+| Start-up out of power-down, 0.3 V channel | <= 5 us | 0.314 us | 0.369 us | 0.244 us | 0.422 us | extracted core | met |
+| Power-off behaviour (project row) | 12 of 12 | 12 | 12 | 12 | 12 | extracted core | met |
+| Phase margin at 1.62 V, 15 pF (project row) | >= 55 deg | | | 61.1 deg | | extracted core | met (ff_hot row) |
 | Sequencer bench failures | 0 | 0 | | | | RTL | met |
 | Unknown outputs after reset | 0 | 0 | | | | RTL | met |
 | Pair VDS at 0.3 and 0.75 V (project row) | >= 3 kT/q | 5.11 | 6.48 | 3.94 | 4.78 | extracted core | met |
-| Model against transistors, 32 codes | <= 1 mV | 0.015 mV | 0.012 mV | 0.023 mV | 0.016 mV | model and extracted core | met |
-| Sequencer setup slack, slow and fast, 5 % derate | >= 0 ns | 12.31 ns | | | | routed sequencer | met |
-| Sequencer hold slack, slow and fast, 5 % derate | >= 0 ns | 0.113 ns | | | | routed sequencer | met |
+| Leakage of the open switches, both banks (project row) | <= 100 uV | 0.001 uV | 0.000 uV | 0.770 uV | 0.393 uV | extracted core | met |
+| Charge from a node, worst event (project row) | <= 1000 fC | 177 fC | 262 fC | 167 fC | 190 fC | extracted core | met |
+| Model against transistors, 32 codes | <= 1 mV | 0.015 mV | 0.012 mV | 0.029 mV | 0.023 mV | model and extracted core | met |
+| Sequencer setup slack, slow and fast, 5 % derate | >= 0 ns | 10.84 ns | | | | routed sequencer | met |
+| Sequencer hold slack, slow and fast, 5 % derate | >= 0 ns | 0.122 ns | | | | routed sequencer | met |
 | Sequencer routing and antenna violations | 0 | 0 | | | | routed sequencer | met |
 | Gain error at tt (stretch) | <= 0.4 % | 0.147 % | | | | extracted core | met |
-| Input-referred noise (stretch), with the source | <= 200 uV | 65.1 uV | 53.0 uV | 81.0 uV | 79.9 uV | extracted core | met |
+| Input-referred noise (stretch), with the source | <= 200 uV | 65.6 uV | 53.4 uV | 81.7 uV | 80.9 uV | extracted core | met |
 
 The stretch noise row holds the total with the 10 kohm source's own noise. The buffer
-alone gives 50.7 uV at tt and 65.9 uV at ff_hot, the source 40.8 and 47.0 uV.
+alone gives 51.4 uV at tt and 66.8 uV at ff_hot, the source 40.8 and 47.0 uV.
 
 The drawn core is 32,904 um2 (`babt_core.area_um2`), with zero DRC errors in KLayout and
-Magic and an LVS match. The trim range covers every seed with codes 11 to 22 of 0 to 31, and
-the step is 0.59 to 0.67 mV. The untrimmed offset at tt (code 16) has a mean of -0.40 mV and
-a sigma of 1.86 mV over the 20 seeds.
+Magic and an LVS match. The trim range covers every seed with codes 8 to 24 of 0 to 31, and
+the step is 0.58 to 0.68 mV. The untrimmed offset at tt (code 16) has a mean of +0.04 mV and
+a sigma of 2.33 mV over the 20 seeds. The bandwidth at fs_hot fell from 14.6 MHz on eight
+channels to 12.5 MHz, because the input also sees the bank switch and a bank bus.
 
-The model's gain error (0.148 to 0.215 %) and noise (51 to 78 uV) stand beside the
-transistors' in `doc/datasheet.rst`. Four planted faults are caught: a Miller capacitor
-typed a tenth of its size (phase margin), a replica resistor at a tenth of its length (pair
-VDS), bit 4 of the trim code handed to the core inverted (model against transistors), and a
-sequencer that keeps the old channel closed through the dead time (sequencer bench). The
-core's configuration plants a short in the layout, which LVS catches.
+Every signal switch is an nfet_01v8_lvt alone, so the bus needs no supply order: with VDD at
+0 V and the nodes live at 0.3 and 0.75 V, no node draws more than 0.06 nA. The sequencer reads
+the trim code from the die's fuse word (odd parity, fuse_valid through two flops), or takes it
+from the tester by trim_load, and says which with trim_valid, trim_override and fuse_error.
+`doc/datasheet.rst` gives the charge figures of every event, the peak supply current after
+enable and the bias bypass's effect.
 
-The one open item in `signoff/pending`, which CI prints, is the second bank of channels,
-which comes after this release.
+Six planted faults in this configuration: a Miller capacitor typed a tenth of its size (phase
+margin), a replica resistor at a tenth of its length (pair VDS), bit 4 of the trim code handed
+to the core inverted (model against transistors), a sequencer that keeps the old channel
+closed through the dead time and one that reads the fuse word without its synchroniser
+(sequencer bench), and bank B's switch wired to bank A's select (leakage). The core's
+configuration plants a short in the layout, which LVS catches. In the run at 4fd3962 the
+trim-polarity patch no longer applied to the rewritten top cell, so that fault was not tried and
+the fault check failed. The patch was rewritten at 758edcd.
+
+`signoff/pending`, which CI prints, holds the blocks still to be drawn and the core's mirror,
+which is redrawn with them.
 
 ## Blocks
 
