@@ -366,8 +366,8 @@ The transistor figures come from the extracted core in the whole path, without m
 model's block runs leave out the mux, the bank switch and the output switch, and its noise
 reads 2.1 to 4.6 uV below the whole path's. With bit 4 handed to the core inverted (the
 planted fault ``msb_polarity``) every code reads as the code 16 away, and the model, which
-holds the design's direction, misses by 10.0 mV at tt and 11.6 mV at ff_hot (``signoff sim
-signoff/babt.toml model`` on a copy of the project with the fault's patch applied).
+holds the design's direction, misses by 8.3 to 11.6 mV over the four corners (the fault check
+of the CI run at commit f430f94).
 
 .. image:: plots/offset_code.png
 

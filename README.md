@@ -86,14 +86,17 @@ from the tester by trim_load, and says which with trim_valid, trim_override and 
 `doc/datasheet.rst` gives the charge figures of every event, the peak supply current after
 enable and the bias bypass's effect.
 
-Six planted faults in this configuration: a Miller capacitor typed a tenth of its size (phase
+Six planted faults in `signoff/babt.toml`: a Miller capacitor typed a tenth of its size (phase
 margin), a replica resistor at a tenth of its length (pair VDS), bit 4 of the trim code handed
 to the core inverted (model against transistors), a sequencer that keeps the old channel
 closed through the dead time and one that reads the fuse word without its synchroniser
 (sequencer bench), and bank B's switch wired to bank A's select (leakage). The core's
 configuration plants a short in the layout, which LVS catches. In the run at 4fd3962 the
 trim-polarity patch no longer applied to the rewritten top cell, so that fault was not tried and
-the fault check failed. The patch was rewritten at 758edcd.
+the fault check failed. The patch was rewritten at 758edcd, and the CI run at f430f94 caught all
+six faults and the layout short, with both configurations at SIGNOFF PASS and the same figures
+as above. The bank-select fault moves the leakage figure to 4.5 mV at ff_hot but only to 11 uV
+at ss_cold, so three corners of four catch it.
 
 `signoff/pending`, which CI prints, holds the blocks still to be drawn and the core's mirror,
 which is redrawn with them.
@@ -125,8 +128,8 @@ Two commands set up and run everything on a fresh machine, from the project's ro
   (`bank_b_readN_pad`), the trim code that the fuse word loaded, and each pad release.
 - `make test` is what CI runs: pytest, then `signoff run` whole on each configuration in
   `signoff/` (`babt.toml` and `babt_core.toml`), then `signoff/pending`. On a clean clone
-  of commit c1d7043 with an empty HOME the whole of `.ci/run` took 27 min 28 s on 8 cores
-  (173 CPU minutes), with 316 pytest cases passed and both configurations at SIGNOFF PASS.
+  of commit f430f94 with an empty HOME the whole of `.ci/run` took 29 min 58 s on 8 cores
+  (171 CPU minutes), with 338 pytest cases passed and both configurations at SIGNOFF PASS.
 
 Other targets: `make flow` (the sequencer through the stock OpenROAD flow, results in
 `build/flow`), `make yield` (1,000 dies through the model, table in `doc/yield.rst`, run by
