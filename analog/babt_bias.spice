@@ -10,9 +10,9 @@ xrf ibias vbp vss sky130_fd_pr__res_high_po w=1 l=36
 xcf vbp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * FAST START
-* vbp sits at 0 V in power-down, so every pfet that it drives starts fully on. For two cycles after
-* power-up the sequencer shorts the filter resistor, and the reference diode pulls the 13 pF of gates
-* on vbp up directly instead of through 12 kohm. Both polarities, because vbp starts at 0 V.
+* vbp sits at 0 V in power-down, so every pfet that it drives starts fully on. For ten cycles (200 ns)
+* after power-up the sequencer shorts the filter resistor, and the reference diode pulls the 13 pF of
+* gates on vbp up directly instead of through 12 kohm. Both polarities, because vbp starts at 0 V.
 xbyn ibias boost vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbyp ibias boost_b vbp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

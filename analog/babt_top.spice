@@ -13,7 +13,7 @@
 xmux_a ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 en0 en1 en2 en3 en4 en5 en6 en7 bus_a vss babt_mux8
 xmux_b ch8 ch9 ch10 ch11 ch12 ch13 ch14 ch15 en8 en9 en10 en11 en12 en13 en14 en15 bus_b vss
 + babt_mux8
-* the bus of the bank not selected floats, so its open switches keep VGS of -0.3 V or less
+* the bus of the bank not selected floats, so its open switches keep VGS at 0 V or below
 xbank bus_a bus_b inp sel_a sel_a_b sel_b sel_b_b vss babt_bank
 xbias vdd vss ibias pd pd_b boost boost_b vbn vbp vbpc babt_bias
 xcore vdd vss inp fb out vbn vbp vbpc pd t0 t1 t2 t3 t4 t_b0 t_b1 t_b2 t_b3 t_b4 babt_core
