@@ -31,6 +31,13 @@ module babt_seq #(
   localparam int BOOST_WIDTH = $clog2(BOOST_CYCLES + 1) > 0 ? $clog2(BOOST_CYCLES + 1) : 1;
   localparam logic [4:0] TRIM_RESET = 5'd16;  // mid-scale until a code is read or loaded
 
+  // FUSE READ EDGE
+  // Edges are counted from the first one that samples fuse_valid high, which is edge 1.
+  localparam int FUSE_SYNC_FLOPS = 2;
+  localparam int FUSE_HIGH_EDGES = 4;
+  localparam int FUSE_READ_EDGE  = FUSE_SYNC_FLOPS + FUSE_HIGH_EDGES;
+  localparam int FUSE_RUN_WIDTH  = $clog2(FUSE_HIGH_EDGES) > 0 ? $clog2(FUSE_HIGH_EDGES) : 1;
+
   typedef enum logic [2:0] {
     OFF,      // powered down, no channel
     CLOSE,    // channel closed, amplifier still off
@@ -50,6 +57,8 @@ module babt_seq #(
   logic [BOOST_WIDTH-1:0] boost_count, boost_count_next;
   logic                   boost_next;
   logic                   fuse_meta, fuse_seen;      // fuse_valid after one and two flops
+  logic [FUSE_RUN_WIDTH-1:0] fuse_run, fuse_run_next; // earlier edges in a row that sampled fuse_seen high
+  logic                   fuse_take;
   logic                   sel_bank, channel_bank;    // bank of sel and of the last channel
   logic [4:0]             fuse_code;
   logic                   fuse_odd;
@@ -65,7 +74,9 @@ module babt_seq #(
   // NEXT STATE
   // A bank switch closes with a channel of its bank and stays closed through a dead time within
   // that bank. Every edge that opens a bank switch starts a dead time of its own, so the other
-  // bank's switch closes GAP_CYCLES later at the earliest.
+  // bank's switch closes GAP_CYCLES later at the earliest. Reset opens every switch between two
+  // edges, so it loads GAP_CYCLES rather than GAP_CYCLES - 1, and the first channel after a reset
+  // closes on the edge GAP_CYCLES + 1 after its release, GAP_CYCLES periods after the switches opened.
   always_comb begin
     state_next   = state;
     channel_next = channel;
@@ -181,9 +192,23 @@ module babt_seq #(
     end
   end
 
+  // FUSE FILTER
+  // A pulse on fuse_valid shorter than FUSE_HIGH_EDGES clocks reads nothing. The word is taken on
+  // edge FUSE_READ_EDGE, the FUSE_HIGH_EDGES-th edge in a row that samples fuse_seen high.
+  always_comb begin
+    if (!fuse_seen)
+      fuse_run_next = '0;
+    else if (fuse_run != FUSE_RUN_WIDTH'(FUSE_HIGH_EDGES - 1))
+      fuse_run_next = fuse_run + 1'b1;
+    else
+      fuse_run_next = fuse_run;
+  end
+
+  assign fuse_take = fuse_seen && (fuse_run == FUSE_RUN_WIDTH'(FUSE_READ_EDGE - FUSE_SYNC_FLOPS - 1));
+
   // TRIM REGISTER
-  // The fuse word is read once, on the clock after the synchronised fuse_valid is seen high, so bits
-  // that settle a little after fuse_valid are read settled. A trim_load in the same cycle wins.
+  // The fuse word is read once a reset. A trim_load in the same cycle wins, and fuse_error stays as
+  // the record of a refused word until reset.
   always_comb begin
     trim_next          = trim;
     trim_valid_next    = trim_valid;
@@ -193,7 +218,7 @@ module babt_seq #(
       trim_next          = trim_code;
       trim_valid_next    = 1'b1;
       trim_override_next = 1'b1;
-    end else if (fuse_seen && !trim_valid && !fuse_error) begin
+    end else if (fuse_take && !trim_valid && !fuse_error) begin
       if (fuse_odd) begin
         trim_next       = fuse_code;
         trim_valid_next = 1'b1;
@@ -212,12 +237,13 @@ module babt_seq #(
       bank_en       <= '0;
       power         <= 1'b0;
       count         <= '0;
-      gap           <= '0;
+      gap           <= GAP_WIDTH'(GAP_CYCLES);
       ready         <= 1'b0;
       boost         <= 1'b0;
       boost_count   <= '0;
       fuse_meta     <= 1'b0;
       fuse_seen     <= 1'b0;
+      fuse_run      <= '0;
       trim          <= TRIM_RESET;
       trim_valid    <= 1'b0;
       trim_override <= 1'b0;
@@ -235,6 +261,7 @@ module babt_seq #(
       boost_count   <= boost_count_next;
       fuse_meta     <= fuse_valid;
       fuse_seen     <= fuse_meta;
+      fuse_run      <= fuse_run_next;
       trim          <= trim_next;
       trim_valid    <= trim_valid_next;
       trim_override <= trim_override_next;

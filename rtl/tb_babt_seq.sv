@@ -23,6 +23,13 @@ package tb_babt_seq_phases;
     LOADED_BAD   // trim_load taken after a refused fuse word
   } trim_phase_t;
   localparam int TRIM_PHASES = 6;
+
+  // Edges counted from the first one that samples fuse_valid high, which is edge 1
+  localparam int FUSE_SYNC_FLOPS = 2;
+  localparam int FUSE_HIGH_EDGES = 4;
+  localparam int FUSE_READ_EDGE  = FUSE_SYNC_FLOPS + FUSE_HIGH_EDGES;
+
+  localparam realtime CLOCK_PERIOD = 20.0;
 endpackage
 
 // Cycle model of the sequencer, written from the rules rather than from the RTL states
@@ -30,9 +37,9 @@ module babt_seq_model
   import tb_babt_seq_phases::*;
 #(
   parameter int READY_CYCLES = 250,
-  parameter int GAP_CYCLES   = 2,
-  parameter int BOOST_CYCLES = 10
+  parameter int GAP_CYCLES   = 2
 ) (
+  input  int          boost_cycles,
   input  logic        clk,
   input  logic        rst_n,
   input  logic        en,
@@ -58,11 +65,11 @@ module babt_seq_model
   bit powered;
   bit closing;    // closed from power-down, amplifier starts on the next edge
   bit leaving;    // amplifier already off, channel opens on the next edge
-  int quiet;      // whole cycles with no channel closed since a channel or a bank switch opened
+  int quiet;      // whole cycles with no channel closed since a channel or a bank switch opened,
+                  // -1 from a reset until the first edge after it
   int up;         // cycles since power-up
   int boost_left; // boost cycles left, the present one included
-  bit fuse_1;     // fuse_valid at the last edge
-  bit fuse_2;     // fuse_valid at the edge before, the synchronised level
+  logic [FUSE_READ_EDGE-2:0] fuse_past;  // fuse_valid at the last edges, [0] the latest
   bit read_done;  // the fuse word was read since reset
   bit loaded;     // a trim_load was taken since reset
 
@@ -102,7 +109,7 @@ module babt_seq_model
       if (fuse_error) return FUSE_BAD;
       return FUSE_READ;
     end
-    if (fuse_1 || fuse_2) return SYNCING;
+    if (fuse_past != '0) return SYNCING;
     return WAITING;
   endfunction
 
@@ -122,11 +129,10 @@ module babt_seq_model
       powered       = 0;
       closing       = 0;
       leaving       = 0;
-      quiet         = GAP_CYCLES;
+      quiet         = -1;
       up            = 0;
       boost_left    = 0;
-      fuse_1        = 0;
-      fuse_2        = 0;
+      fuse_past     = '0;
       read_done     = 0;
       loaded        = 0;
       trim          = 5'd16;
@@ -158,7 +164,7 @@ module babt_seq_model
         end else begin
           powered    = 1;
           up         = 0;
-          boost_left = BOOST_CYCLES;
+          boost_left = boost_cycles;
         end
         leaving = 0;
         closing = 0;
@@ -202,11 +208,11 @@ module babt_seq_model
         up = READY_CYCLES;
 
       // TRIM REGISTER
-      seen = fuse_2;
-      if (fuse_valid && !fuse_1 && (read_done || loaded))
+      // the read needs fuse_valid at the FUSE_HIGH_EDGES edges before the synchroniser's delay
+      seen = &fuse_past[FUSE_READ_EDGE-2:FUSE_SYNC_FLOPS-1];
+      if (fuse_valid && !fuse_past[0] && (read_done || loaded))
         ignored_rises++;
-      fuse_2 = fuse_1;
-      fuse_1 = fuse_valid;
+      fuse_past = {fuse_past[FUSE_READ_EDGE-3:0], fuse_valid};
       if (trim_load) begin
         if (!loaded && read_done) loads_after_read++;
         if (!loaded && !read_done) loads_before_read++;
@@ -235,9 +241,9 @@ module babt_seq_checker
   import tb_babt_seq_phases::*;
 #(
   parameter int READY_CYCLES = 250,
-  parameter int GAP_CYCLES   = 2,
-  parameter int BOOST_CYCLES = 10
+  parameter int GAP_CYCLES   = 2
 ) (
+  input  int          boost_cycles,   // the instance's own BOOST_CYCLES
   input  logic        clk,
   input  logic        rst_n,
   input  logic        en,
@@ -264,8 +270,8 @@ module babt_seq_checker
   logic [4:0]  model_trim;
   logic        model_trim_valid, model_trim_override, model_fuse_error;
 
-  babt_seq_model #(.READY_CYCLES(READY_CYCLES), .GAP_CYCLES(GAP_CYCLES), .BOOST_CYCLES(BOOST_CYCLES)) model (
-    .clk, .rst_n, .en, .sel, .trim_code, .trim_load, .fuse_word, .fuse_valid,
+  babt_seq_model #(.READY_CYCLES(READY_CYCLES), .GAP_CYCLES(GAP_CYCLES)) model (
+    .boost_cycles, .clk, .rst_n, .en, .sel, .trim_code, .trim_load, .fuse_word, .fuse_valid,
     .ch_en(model_ch_en), .bank_en(model_bank_en), .pd(model_pd), .oe(model_oe), .boost(model_boost),
     .trim(model_trim), .trim_valid(model_trim_valid), .trim_override(model_trim_override),
     .fuse_error(model_fuse_error), .ready(model_ready)
@@ -302,14 +308,14 @@ module babt_seq_checker
     fuse_word_edge <= fuse_word;
   end
 
-  // fuse_valid at the last three edges since reset; [2] is the level that the read on the last
-  // edge saw through the two synchroniser flops
-  logic [2:0] fuse_edges;
+  // fuse_valid at the last edges since reset, [0] the latest; a read is due on the last edge when
+  // [FUSE_READ_EDGE-1:FUSE_SYNC_FLOPS] are all high
+  logic [FUSE_READ_EDGE-1:0] fuse_edges;
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       fuse_edges <= '0;
     else
-      fuse_edges <= {fuse_edges[1:0], fuse_valid};
+      fuse_edges <= {fuse_edges[FUSE_READ_EDGE-2:0], fuse_valid};
   end
 
   // history of the previous checked cycle
@@ -347,6 +353,69 @@ module babt_seq_checker
 
   always @(posedge rst_n) armed = 1;
   always @(negedge rst_n) history = 0;
+
+  // BREAK-BEFORE-MAKE IN TIME
+  // A reset opens the switches between two edges, so every dead time is timed in nanoseconds from
+  // whatever opened them, and the first close after a reset is also timed from its release.
+  realtime     channel_open_at, bank_open_at;
+  realtime     released_at;
+  realtime     channel_after_reset, bank_after_reset;  // first close from the last release, -1 before it
+  realtime     shortest_channel_gap, shortest_bank_gap;
+  logic [15:0] ch_en_last;
+  logic [1:0]  bank_en_last;
+  int          timed_closes;
+
+  initial begin
+    channel_open_at = 0.0; bank_open_at = 0.0; released_at = 0.0;
+    channel_after_reset = -1.0; bank_after_reset = -1.0;
+    shortest_channel_gap = 1.0e9; shortest_bank_gap = 1.0e9;
+    ch_en_last = 'x; bank_en_last = 'x; timed_closes = 0;
+  end
+
+  always @(posedge rst_n) begin
+    released_at         = $realtime;
+    channel_after_reset = -1.0;
+    bank_after_reset    = -1.0;
+  end
+
+  task automatic time_close(string what, realtime opened_at, inout realtime shortest,
+                            inout realtime after_reset);
+    realtime gap;
+    gap = $realtime - opened_at;
+    timed_closes++;
+    if (gap < shortest) shortest = gap;
+    if (gap < GAP_CYCLES * CLOCK_PERIOD - 0.001)
+      fail($sformatf("%s closed %.3f ns after the last one opened", what, gap));
+    if (after_reset < 0.0) begin
+      after_reset = $realtime - released_at;
+      if (after_reset < GAP_CYCLES * CLOCK_PERIOD - 0.001)
+        fail($sformatf("first %s after reset closed %.3f ns after its release", what, after_reset));
+    end
+  endtask
+
+  always @(ch_en) begin
+    if (ch_en === 16'h0000) begin
+      if (ch_en_last !== 16'h0000) channel_open_at = $realtime;
+    end else if (!$isunknown(ch_en)) begin
+      if (ch_en_last === 16'h0000)
+        time_close("channel", channel_open_at, shortest_channel_gap, channel_after_reset);
+      else
+        fail("channel closed with no time open");
+    end
+    ch_en_last = ch_en;
+  end
+
+  always @(bank_en) begin
+    if (bank_en === 2'b00) begin
+      if (bank_en_last !== 2'b00) bank_open_at = $realtime;
+    end else if (!$isunknown(bank_en)) begin
+      if (bank_en_last === 2'b00)
+        time_close("bank switch", bank_open_at, shortest_bank_gap, bank_after_reset);
+      else
+        fail("bank switch closed with no time open");
+    end
+    bank_en_last = bank_en;
+  end
 
   // Called by the testbench just before it asserts reset
   task automatic note_reset();
@@ -489,7 +558,7 @@ module babt_seq_checker
           fail("trim_load not taken");
         if (fuse_error !== fuse_error_prev)
           fail("fuse_error moved on a trim_load");
-      end else if (fuse_edges[2] && !trim_valid_prev && !fuse_error_prev) begin
+      end else if ((&fuse_edges[FUSE_READ_EDGE-1:FUSE_SYNC_FLOPS]) && !trim_valid_prev && !fuse_error_prev) begin
         if (^fuse_word_edge) begin
           good_reads++;
           if (trim !== fuse_word_edge[4:0] || !trim_valid || trim_override || fuse_error)
@@ -506,8 +575,8 @@ module babt_seq_checker
     end else begin
       powerup_age = 1000;
     end
-    if (boost !== (powerup_age < BOOST_CYCLES))
-      fail($sformatf("boost is not high for the first %0d cycles after power-up", BOOST_CYCLES));
+    if (boost !== (powerup_age < boost_cycles))
+      fail($sformatf("boost is not high for the first %0d cycles after power-up", boost_cycles));
 
     if (ch_en != 0) had_channel = 1;
     if (bank_en != 0) last_bank = bank_en[1] ? 1 : 0;
@@ -523,11 +592,12 @@ module babt_seq_checker
     trim_valid_prev    = trim_valid;
     trim_override_prev = trim_override;
     fuse_error_prev    = fuse_error;
+    // the first check after a reset follows the first edge after it, and reset opened every switch
     if (!history) begin
       history     = 1;
-      had_channel = (ch_en != 0);
-      none_run    = (ch_en == 0) ? GAP_CYCLES : 0;
-      neither_run = (bank_en == 0) ? GAP_CYCLES : 0;
+      had_channel = 1;
+      none_run    = (ch_en == 0) ? 1 : 0;
+      neither_run = (bank_en == 0) ? 1 : 0;
       last_bank   = (bank_en == 0) ? -1 : (bank_en[1] ? 1 : 0);
     end
   endtask
@@ -581,19 +651,19 @@ module tb_babt_seq;
   );
 
   babt_seq_checker check_default (
-    .clk, .rst_n, .en, .sel, .trim_code, .trim_load, .fuse_word, .fuse_valid,
+    .boost_cycles(dut_default.BOOST_CYCLES), .clk, .rst_n, .en, .sel, .trim_code, .trim_load, .fuse_word, .fuse_valid,
     .ch_en(ch_en_a), .bank_en(bank_en_a), .pd(pd_a), .oe(oe_a), .boost(boost_a), .trim(trim_a),
     .trim_valid(trim_valid_a), .trim_override(trim_override_a), .fuse_error(fuse_error_a), .ready(ready_a)
   );
 
-  babt_seq_checker #(.READY_CYCLES(FAST_READY), .GAP_CYCLES(1), .BOOST_CYCLES(5)) check_fast (
-    .clk, .rst_n, .en, .sel, .trim_code, .trim_load, .fuse_word, .fuse_valid,
+  babt_seq_checker #(.READY_CYCLES(FAST_READY), .GAP_CYCLES(1)) check_fast (
+    .boost_cycles(dut_fast.BOOST_CYCLES), .clk, .rst_n, .en, .sel, .trim_code, .trim_load, .fuse_word, .fuse_valid,
     .ch_en(ch_en_b), .bank_en(bank_en_b), .pd(pd_b), .oe(oe_b), .boost(boost_b), .trim(trim_b),
     .trim_valid(trim_valid_b), .trim_override(trim_override_b), .fuse_error(fuse_error_b), .ready(ready_b)
   );
 
-  babt_seq_checker #(.READY_CYCLES(FAST_READY), .GAP_CYCLES(3), .BOOST_CYCLES(1)) check_wide_gap (
-    .clk, .rst_n, .en, .sel, .trim_code, .trim_load, .fuse_word, .fuse_valid,
+  babt_seq_checker #(.READY_CYCLES(FAST_READY), .GAP_CYCLES(3)) check_wide_gap (
+    .boost_cycles(dut_wide_gap.BOOST_CYCLES), .clk, .rst_n, .en, .sel, .trim_code, .trim_load, .fuse_word, .fuse_valid,
     .ch_en(ch_en_c), .bank_en(bank_en_c), .pd(pd_c), .oe(oe_c), .boost(boost_c), .trim(trim_c),
     .trim_valid(trim_valid_c), .trim_override(trim_override_c), .fuse_error(fuse_error_c), .ready(ready_c)
   );
@@ -609,6 +679,10 @@ module tb_babt_seq;
   int torn_words = 0;
   int refused_words = 0;
   int taken_words = 0;
+  int resets_before_other_bank = 0;
+  int glitches = 0;          // fuse_valid pulses too short to read
+  int shortest_reads = 0;    // fuse_valid pulses just long enough to read
+  int moved_words = 0;
   seq_phase_t  seq_named;
   trim_phase_t trim_named;
 
@@ -751,7 +825,7 @@ module tb_babt_seq;
         sel = sel + 4'd5;
     end
     fuse_valid = 1'b1;
-    step(4);
+    step(FUSE_READ_EDGE);
     expect_trim(5'd9, 1'b1, 1'b0, 1'b0, "after a late fuse word");
     read_channels(100, 5'd9, 1'b1, "reads after a late fuse word");
     // a later word and a second rise of fuse_valid are ignored
@@ -804,7 +878,7 @@ module tb_babt_seq;
         fuse_valid = 1'b1;
       end
     endcase
-    step(5);
+    step(FUSE_READ_EDGE + 1);
     expect_trim(code_of(new_word), ^new_word, 1'b0, !(^new_word), $sformatf("torn word %0d", how));
     torn_words++;
   endtask
@@ -815,14 +889,14 @@ module tb_babt_seq;
     fuse_word  = word;
     restart();
     fuse_valid = 1'b1;
-    step(5);
+    step(FUSE_READ_EDGE);
     expect_trim(code_of(word), ^word, 1'b0, !(^word), $sformatf("fuse word %h", word));
     if (^word) taken_words++; else refused_words++;
     fuse_word  = ~word;
     fuse_valid = 1'b0;
     step(3);
     fuse_valid = 1'b1;
-    step(6);
+    step(FUSE_READ_EDGE + 2);
     expect_trim(code_of(word), ^word, 1'b0, !(^word), $sformatf("fuse word %h, then another", word));
   endtask
 
@@ -839,17 +913,18 @@ module tb_babt_seq;
     trim_code = 5'd27;
     expect_trim(5'd3, 1'b1, 1'b1, 1'b0, "trim_load before the fuse word");
     fuse_valid = 1'b1;
-    step(6);
+    step(FUSE_READ_EDGE + 2);
     expect_trim(5'd3, 1'b1, 1'b1, 1'b0, "fuse word after a trim_load");
   endtask
 
-  // trim_load after the fuse read: the load wins and fuse_error keeps its value
+  // trim_load after the fuse read: the load wins, and fuse_error keeps its value as the record of a
+  // refused word until reset, beside trim_override and the loaded code
   task automatic load_after(logic [5:0] word);
     fuse_valid = 1'b0;
     fuse_word  = word;
     restart();
     fuse_valid = 1'b1;
-    step(5);
+    step(FUSE_READ_EDGE);
     expect_trim(code_of(word), ^word, 1'b0, !(^word), "fuse word before a trim_load");
     trim_code = 5'd7;
     trim_load = 1'b1;
@@ -865,7 +940,7 @@ module tb_babt_seq;
     fuse_valid = 1'b0;
     step(3);
     fuse_valid = 1'b1;
-    step(6);
+    step(FUSE_READ_EDGE + 2);
     expect_trim(5'd12, 1'b1, 1'b1, !(^word), "fuse_valid again after the trim_load");
   endtask
 
@@ -875,13 +950,13 @@ module tb_babt_seq;
     fuse_word  = word;
     restart();
     step(2);
-    fuse_valid = 1'b1;                   // read on the third rising edge from here
-    step(2 + offset);
+    fuse_valid = 1'b1;                   // read on edge FUSE_READ_EDGE from here
+    step(FUSE_READ_EDGE - 1 + offset);
     trim_code = 5'd5;
     trim_load = 1'b1;
     step(1);
     trim_load = 1'b0;
-    step(4);
+    step(FUSE_READ_EDGE + 1);
     expect_trim(5'd5, 1'b1, 1'b1, (offset > 0) && !(^word),
                 $sformatf("trim_load %0d edges from the fuse read", offset));
   endtask
@@ -941,6 +1016,155 @@ module tb_babt_seq;
       trim_load = 1'b0;
     end
     directed_fail($sformatf("trim phase %s not reached", target.name()));
+  endtask
+
+  // RESET AND THE DEAD TIME
+
+  // The first close after a reset on one instance, against its own dead time: at least GAP_CYCLES
+  // periods after the release, on the edge GAP_CYCLES + 1 after it
+  task automatic expect_after_reset(string name, realtime channel_after, realtime bank_after, int gap,
+                                    logic [15:0] channels, logic [1:0] banks, logic [3:0] wanted, string what);
+    if (channels !== (16'h0001 << wanted) || banks !== (2'b01 << wanted[3]))
+      directed_fail($sformatf("%s, %s: channel %0d and its bank switch not closed", what, name, wanted));
+    if (channel_after <= gap * CLOCK_PERIOD || channel_after > (gap + 1) * CLOCK_PERIOD)
+      directed_fail($sformatf("%s, %s: first channel %.3f ns after the release", what, name, channel_after));
+    if (bank_after <= gap * CLOCK_PERIOD || bank_after > (gap + 1) * CLOCK_PERIOD)
+      directed_fail($sformatf("%s, %s: first bank switch %.3f ns after the release", what, name, bank_after));
+  endtask
+
+  // Reset in one phase of the default instance with en already asking for a channel of the other
+  // bank. Pulse 0 is 1 ns long and ends 2 ns before a rising edge, pulse 1 is 1 ns long just after
+  // a falling edge, and pulse 2 is held over two rising edges.
+  task automatic reset_other_bank(seq_phase_t target, bit in_boost, logic [3:0] first, int pulse);
+    seq_phase_t phase;
+    logic [3:0] other;
+    bit         was_closed;
+    string      what;
+    other = first[3] ? 4'd4 : 4'd9;
+    what  = $sformatf("reset in %s%s on channel %0d, pulse %0d", target.name(), in_boost ? " during boost" : "",
+                      first, pulse);
+    fuse_valid = 1'b0;
+    sel        = first;
+    was_closed = 0;
+    restart();
+    for (int cycle = 0; cycle < 3000; cycle++) begin
+      phase = check_default.model.seq_phase();
+      if (phase == CLOSED) was_closed = 1;
+      if (phase == target && cycle >= 3 && (target != CLOSED || check_default.model_boost === in_boost)) begin
+        sel = other;
+        en  = 1'b1;
+        if (pulse == 2) begin
+          pulse_reset(2);
+        end else begin
+          check_default.note_reset();
+          check_fast.note_reset();
+          check_wide_gap.note_reset();
+          #(pulse == 0 ? 7.0 : 1.0) rst_n = 1'b0;
+          #0.5 check_all_reset();
+          #0.5 rst_n = 1'b1;
+        end
+        step(6);
+        expect_after_reset("default", check_default.channel_after_reset, check_default.bank_after_reset, 2,
+                           ch_en_a, bank_en_a, other, what);
+        expect_after_reset("one-cycle gap", check_fast.channel_after_reset, check_fast.bank_after_reset, 1,
+                           ch_en_b, bank_en_b, other, what);
+        expect_after_reset("three-cycle gap", check_wide_gap.channel_after_reset, check_wide_gap.bank_after_reset, 3,
+                           ch_en_c, bank_en_c, other, what);
+        resets_before_other_bank++;
+        return;
+      end
+      case (target)
+        CLOSING:            en = (cycle >= 2);
+        CLOSED:             en = 1'b1;
+        DEAD_BANK: begin
+          en = 1'b1;
+          if (phase == CLOSED) sel = first ^ 4'd1;
+        end
+        DEAD_NONE: begin
+          en = 1'b1;
+          if (phase == CLOSED) sel = first ^ 4'd8;
+        end
+        default:            en = !was_closed;    // OFF_IDLE, OFF_DEAD and RELEASING follow a power-down
+      endcase
+      step(1);
+    end
+    directed_fail($sformatf("%s: phase not reached", what));
+  endtask
+
+  // FUSE_VALID GLITCHES AND MOVING WORDS
+
+  // fuse_valid high for too few edges, once or twice with one low edge between, with one word while
+  // it is high and another after it falls; then the good word (code 9) some quiet cycles later is
+  // taken on edge FUSE_READ_EDGE of its own level
+  task automatic fuse_glitch(int edges, int repeats, int quiet, logic [5:0] during, logic [5:0] after);
+    string what;
+    what = $sformatf("fuse_valid high for %0d edges, %0d times, word %h then %h", edges, repeats, during, after);
+    fuse_valid = 1'b0;
+    fuse_word  = during;
+    sel = 4'd3;
+    restart();
+    en = 1'b1;
+    step(3);
+    for (int pulse = 0; pulse < repeats; pulse++) begin
+      fuse_word  = during;
+      fuse_valid = 1'b1;
+      step(edges);
+      fuse_valid = 1'b0;
+      fuse_word  = after;
+      step(1);
+      expect_trim(5'd16, 1'b0, 1'b0, 1'b0, what);
+    end
+    for (int cycle = 1; cycle < quiet; cycle++) begin
+      step(1);
+      expect_trim(5'd16, 1'b0, 1'b0, 1'b0, what);
+    end
+    fuse_word  = 6'h29;
+    fuse_valid = 1'b1;
+    for (int cycle = 1; cycle < FUSE_READ_EDGE; cycle++) begin
+      step(1);
+      expect_trim(5'd16, 1'b0, 1'b0, 1'b0, $sformatf("%s, good word before its read", what));
+    end
+    step(1);
+    expect_trim(5'd9, 1'b1, 1'b0, 1'b0, $sformatf("%s, good word on edge %0d", what, FUSE_READ_EDGE));
+    step(20);
+    expect_trim(5'd9, 1'b1, 1'b0, 1'b0, $sformatf("%s, good word kept", what));
+    glitches++;
+  endtask
+
+  // fuse_valid high for exactly FUSE_HIGH_EDGES edges is a read, still taken on edge FUSE_READ_EDGE
+  task automatic fuse_shortest_read(logic [5:0] word);
+    fuse_valid = 1'b0;
+    fuse_word  = word;
+    restart();
+    step(2);
+    fuse_valid = 1'b1;
+    step(FUSE_HIGH_EDGES);
+    fuse_valid = 1'b0;
+    step(FUSE_READ_EDGE - FUSE_HIGH_EDGES - 1);
+    expect_trim(5'd16, 1'b0, 1'b0, 1'b0, $sformatf("shortest fuse_valid, word %h, before its read", word));
+    step(1);
+    expect_trim(code_of(word), ^word, 1'b0, !(^word), $sformatf("shortest fuse_valid, word %h", word));
+    step(10);
+    expect_trim(code_of(word), ^word, 1'b0, !(^word), $sformatf("shortest fuse_valid, word %h, kept", word));
+    shortest_reads++;
+  endtask
+
+  // The word changes between edges changed_after and changed_after + 1 while fuse_valid stays high:
+  // the word present on edge FUSE_READ_EDGE is taken, and a later change is ignored until reset
+  task automatic word_moves(int changed_after, logic [5:0] old_word, logic [5:0] new_word);
+    logic [5:0] taken;
+    taken = (changed_after < FUSE_READ_EDGE) ? new_word : old_word;
+    fuse_valid = 1'b0;
+    fuse_word  = old_word;
+    restart();
+    step(2);
+    fuse_valid = 1'b1;
+    step(changed_after);
+    fuse_word = new_word;
+    step(FUSE_READ_EDGE + 4 - changed_after);
+    expect_trim(code_of(taken), ^taken, 1'b0, !(^taken),
+                $sformatf("word %h moved to %h after edge %0d", old_word, new_word, changed_after));
+    moved_words++;
   endtask
 
   initial begin
@@ -1039,6 +1263,28 @@ module tb_babt_seq;
       reset_in_seq(seq_phase_t'(phase));
     for (int phase = 0; phase < TRIM_PHASES; phase++)
       reset_in_trim(trim_phase_t'(phase));
+    for (int pulse = 0; pulse < 3; pulse++) begin
+      for (int phase = 0; phase < SEQ_PHASES; phase++) begin
+        reset_other_bank(seq_phase_t'(phase), 1'b0, 4'd1, pulse);
+        reset_other_bank(seq_phase_t'(phase), 1'b0, 4'd13, pulse);
+      end
+      reset_other_bank(CLOSED, 1'b1, 4'd1, pulse);
+      reset_other_bank(CLOSED, 1'b1, 4'd13, pulse);
+    end
+    for (int edges = 1; edges < FUSE_HIGH_EDGES; edges++) begin
+      fuse_glitch(edges, 1, FUSE_READ_EDGE + 6, 6'h00, 6'h00);     // blank word, would be refused
+      fuse_glitch(edges, 1, FUSE_READ_EDGE + 6, 6'h3E, 6'h3E);     // code 30, would be taken
+      fuse_glitch(edges, 1, FUSE_READ_EDGE + 6, 6'h3E, 6'h00);     // word moves after fuse_valid falls
+      fuse_glitch(edges, 1, 4, 6'h00, 6'h00);                      // good word 80 ns after the glitch
+      fuse_glitch(edges, 2, FUSE_READ_EDGE + 6, 6'h00, 6'h3E);     // two glitches one edge apart
+    end
+    fuse_shortest_read(6'h29);
+    fuse_shortest_read(6'h00);
+    for (int changed_after = 1; changed_after <= FUSE_READ_EDGE + 2; changed_after++) begin
+      word_moves(changed_after, 6'h29, 6'h32);      // code 9 to code 18
+      word_moves(changed_after, 6'h00, 6'h29);      // blank word to code 9
+      word_moves(changed_after, 6'h29, 6'h33);      // code 9 to a word of even parity
+    end
 
     // coverage of the sequences, counted as failures when missing
     if (check_default.ready_rises < 3)  check_default.fail("default count: too few ready rises");
@@ -1064,6 +1310,11 @@ module tb_babt_seq;
     if (refused_words < 6)     check_default.fail("too few words of even parity");
     if (taken_words < 5)       check_default.fail("too few words of odd parity");
     if (check_default.resets_in_boost < 1) check_default.fail("no reset during a boost");
+    if (resets_before_other_bank < 3 * 2 * (SEQ_PHASES + 1))
+      check_default.fail("too few resets before en on the other bank");
+    if (glitches < 5 * (FUSE_HIGH_EDGES - 1)) check_default.fail("too few fuse_valid glitches");
+    if (shortest_reads < 2)  check_default.fail("too few shortest fuse reads");
+    if (moved_words < 3 * (FUSE_READ_EDGE + 2)) check_default.fail("too few words moved under fuse_valid");
     for (int phase = 0; phase < SEQ_PHASES; phase++) begin
       seq_named = seq_phase_t'(phase);
       if (check_default.resets_in_seq[phase] < 1)
@@ -1091,6 +1342,12 @@ module tb_babt_seq;
              check_default.resets_in_seq[6], check_default.resets_in_trim[0], check_default.resets_in_trim[1],
              check_default.resets_in_trim[2], check_default.resets_in_trim[3], check_default.resets_in_trim[4],
              check_default.resets_in_trim[5], check_default.resets_in_boost);
+    $display("coverage of the dead time: %0d resets before en on the other bank, %0d closes timed, shortest gaps %.1f %.1f %.1f ns (channels) and %.1f %.1f %.1f ns (bank switches)",
+             resets_before_other_bank, check_default.timed_closes + check_fast.timed_closes + check_wide_gap.timed_closes,
+             check_default.shortest_channel_gap, check_fast.shortest_channel_gap, check_wide_gap.shortest_channel_gap,
+             check_default.shortest_bank_gap, check_fast.shortest_bank_gap, check_wide_gap.shortest_bank_gap);
+    $display("coverage of fuse_valid: %0d glitches read nothing, %0d shortest reads, %0d words moved under fuse_valid, read on edge %0d",
+             glitches, shortest_reads, moved_words, FUSE_READ_EDGE);
     failures        = check_default.failures + check_fast.failures + check_wide_gap.failures + directed_failures;
     unknown_outputs = check_default.unknowns + check_fast.unknowns + check_wide_gap.unknowns;
     $display("failures = %0d", failures);
