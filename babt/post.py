@@ -56,7 +56,7 @@ def loop(folder):
 # TRANSIENTS
 
 SETTLE_TOLERANCE = 1e-3  # volts, to the final pad value
-SWITCHES = (3.01e-6, 4.21e-6, 5.41e-6, 6.61e-6, 7.81e-6, 9.01e-6)  # the clock edges that take each new channel in the settling bench
+SWITCHES = (3.01e-6, 4.21e-6, 5.41e-6, 6.61e-6, 7.81e-6, 9.01e-6, 11.21e-6, 12.41e-6)  # the clock edges that take each new channel in the settling bench
 STARTUP = 1.01e-6  # the clock edge that takes en in the start-up bench
 POWER_UP = 0.23e-6  # the clock edge on which pd falls in the supply bench
 BIAS_WINDOW = 4e-6  # end of the record of vbp after power-up, well before the bench powers down
@@ -219,11 +219,35 @@ def leakage(folder):
     return {"leakage_uv": measure.worst(figures, "max")[1], **figures}
 
 
+def signed_peak(high, low):
+    """Of the running figure's highest and lowest points from the window's start, the larger in magnitude."""
+    return high if abs(high) >= abs(low) else low
+
+
+def charge_events(values):
+    """{event: (peak, net, pin)}: the running charge's peak and the net charge in fC that the node gave,
+    and the pin's largest excursion from its source in mV, each with its sign."""
+    events = {}
+    for event in CHARGE_EVENTS:
+        net, high, low = (number(values, f"{event}_{part}_fc") for part in ("net", "high", "low"))
+        pin_high, pin_low = (number(values, f"{event}_pin_{part}_mv") for part in ("high", "low"))
+        if high < low or pin_high < pin_low:
+            raise PostError(f"{event}: a highest point lies below its lowest")
+        # The running charge is zero at the window's start and the net at its end, and meas can miss
+        # either by interpolating at the window's edges, so both stand among the extremes.
+        high, low = max(high, net, 0.0), min(low, net, 0.0)
+        events[event] = (signed_peak(high, low), net, signed_peak(pin_high, pin_low))
+    return events
+
+
 def charge(folder):
-    """The largest charge, either sign, that a node gave or took at any event (fC)."""
-    values = printed(folder / "run.log")
-    charges = {event: abs(number(values, f"{event}_fc")) for event in CHARGE_EVENTS}
-    return {"charge_fc": measure.worst(charges, "max")[1]}
+    """The largest peak of the running charge, either sign, that a node gave or took at any event (fC)."""
+    events = charge_events(printed(folder / "run.log"))
+    figures = {}
+    for event, (peak, net, pin) in events.items():
+        figures |= {f"{event}_peak_fc": peak, f"{event}_net_fc": net, f"{event}_pin_mv": pin}
+    peaks = {event: abs(peak) for event, (peak, _, _) in events.items()}
+    return {"charge_fc": measure.worst(peaks, "max")[1], **figures}
 
 
 BENCHES = {"dcsweep": dcsweep, "ac": ac, "loop": loop, "function": function, "settle": settle, "startup": startup,

@@ -29,7 +29,8 @@ vch15 src15 0 0.5
 * CONTROL
 * En at 1 us on channel 10 (bank B). Channel 3 (bank A) at 2 us, channel 5 (bank A) at 3 us and
 * channel 12 (bank B) at 4 us. En falls at 5 us and rises again at 6 us on channel 10. Each
-* event's charge is the source current of its node over the microsecond that follows it.
+* event's window is the microsecond that follows it. The peak is taken on the running charge from
+* the window's start and the net at its end, and the pin is the node's side of its 10 kohm.
 vrst rst_n 0 pwl(0 0 100n 0 100.2n {vccd})
 ven en 0 pwl(0 0 1u 0 1.0002u {vccd} 5u {vccd} 5.0002u 0 6u 0 6.0002u {vccd})
 vsel3 sel3 0 pwl(0 {vccd} 2u {vccd} 2.0002u 0 4u 0 4.0002u {vccd})
@@ -59,26 +60,151 @@ xdut vdd vccd vddio src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src1
 cload pad 0 12p
 
 .control
-save i(vch3) i(vch5) i(vch10) i(vch12)
+save i(vch3) i(vch5) i(vch10) i(vch12) v(src3) v(src5) v(src10) v(src12)
+save v(xdut.ch3) v(xdut.ch5) v(xdut.ch10) v(xdut.ch12)
 tran 0.5n 7u 0 0.5n
-meas tran enable_first integ i(vch10) from=1u to=2u
-meas tran across_new integ i(vch3) from=2u to=3u
-meas tran across_old integ i(vch10) from=2u to=3u
-meas tran within_new integ i(vch5) from=3u to=4u
-meas tran within_old integ i(vch3) from=3u to=4u
-meas tran across_back_new integ i(vch12) from=4u to=5u
-meas tran across_back_old integ i(vch5) from=4u to=5u
-meas tran disable integ i(vch12) from=5u to=6u
-meas tran enable integ i(vch10) from=6u to=7u
-let enable_first_fc = -enable_first * 1e15
-let across_new_fc = -across_new * 1e15
-let across_old_fc = -across_old * 1e15
-let within_new_fc = -within_new * 1e15
-let within_old_fc = -within_old * 1e15
-let across_back_new_fc = -across_back_new * 1e15
-let across_back_old_fc = -across_back_old * 1e15
-let disable_fc = -disable * 1e15
-let enable_fc = -enable * 1e15
-print enable_first_fc across_new_fc across_old_fc within_new_fc within_old_fc across_back_new_fc across_back_old_fc disable_fc enable_fc
+
+* RUNNING CHARGE
+* charge given by a node, so that a positive figure leaves the node
+let given3 = -integ(i(vch3))
+let given5 = -integ(i(vch5))
+let given10 = -integ(i(vch10))
+let given12 = -integ(i(vch12))
+
+* ENABLE FIRST
+meas tran enable_first_q0 find given10 at=1u
+meas tran enable_first_q1 find given10 at=2u
+meas tran enable_first_qmax max given10 from=1u to=2u
+meas tran enable_first_qmin min given10 from=1u to=2u
+meas tran enable_first_vmax max v(xdut.ch10) from=1u to=2u
+meas tran enable_first_vmin min v(xdut.ch10) from=1u to=2u
+meas tran enable_first_vsrc find v(src10) at=1u
+let enable_first_net_fc = (enable_first_q1 - enable_first_q0) * 1e15
+let enable_first_high_fc = (enable_first_qmax - enable_first_q0) * 1e15
+let enable_first_low_fc = (enable_first_qmin - enable_first_q0) * 1e15
+let enable_first_pin_high_mv = (enable_first_vmax - enable_first_vsrc) * 1e3
+let enable_first_pin_low_mv = (enable_first_vmin - enable_first_vsrc) * 1e3
+print enable_first_net_fc enable_first_high_fc enable_first_low_fc enable_first_pin_high_mv enable_first_pin_low_mv
+
+* ACROSS NEW
+meas tran across_new_q0 find given3 at=2u
+meas tran across_new_q1 find given3 at=3u
+meas tran across_new_qmax max given3 from=2u to=3u
+meas tran across_new_qmin min given3 from=2u to=3u
+meas tran across_new_vmax max v(xdut.ch3) from=2u to=3u
+meas tran across_new_vmin min v(xdut.ch3) from=2u to=3u
+meas tran across_new_vsrc find v(src3) at=2u
+let across_new_net_fc = (across_new_q1 - across_new_q0) * 1e15
+let across_new_high_fc = (across_new_qmax - across_new_q0) * 1e15
+let across_new_low_fc = (across_new_qmin - across_new_q0) * 1e15
+let across_new_pin_high_mv = (across_new_vmax - across_new_vsrc) * 1e3
+let across_new_pin_low_mv = (across_new_vmin - across_new_vsrc) * 1e3
+print across_new_net_fc across_new_high_fc across_new_low_fc across_new_pin_high_mv across_new_pin_low_mv
+
+* ACROSS OLD
+meas tran across_old_q0 find given10 at=2u
+meas tran across_old_q1 find given10 at=3u
+meas tran across_old_qmax max given10 from=2u to=3u
+meas tran across_old_qmin min given10 from=2u to=3u
+meas tran across_old_vmax max v(xdut.ch10) from=2u to=3u
+meas tran across_old_vmin min v(xdut.ch10) from=2u to=3u
+meas tran across_old_vsrc find v(src10) at=2u
+let across_old_net_fc = (across_old_q1 - across_old_q0) * 1e15
+let across_old_high_fc = (across_old_qmax - across_old_q0) * 1e15
+let across_old_low_fc = (across_old_qmin - across_old_q0) * 1e15
+let across_old_pin_high_mv = (across_old_vmax - across_old_vsrc) * 1e3
+let across_old_pin_low_mv = (across_old_vmin - across_old_vsrc) * 1e3
+print across_old_net_fc across_old_high_fc across_old_low_fc across_old_pin_high_mv across_old_pin_low_mv
+
+* WITHIN NEW
+meas tran within_new_q0 find given5 at=3u
+meas tran within_new_q1 find given5 at=4u
+meas tran within_new_qmax max given5 from=3u to=4u
+meas tran within_new_qmin min given5 from=3u to=4u
+meas tran within_new_vmax max v(xdut.ch5) from=3u to=4u
+meas tran within_new_vmin min v(xdut.ch5) from=3u to=4u
+meas tran within_new_vsrc find v(src5) at=3u
+let within_new_net_fc = (within_new_q1 - within_new_q0) * 1e15
+let within_new_high_fc = (within_new_qmax - within_new_q0) * 1e15
+let within_new_low_fc = (within_new_qmin - within_new_q0) * 1e15
+let within_new_pin_high_mv = (within_new_vmax - within_new_vsrc) * 1e3
+let within_new_pin_low_mv = (within_new_vmin - within_new_vsrc) * 1e3
+print within_new_net_fc within_new_high_fc within_new_low_fc within_new_pin_high_mv within_new_pin_low_mv
+
+* WITHIN OLD
+meas tran within_old_q0 find given3 at=3u
+meas tran within_old_q1 find given3 at=4u
+meas tran within_old_qmax max given3 from=3u to=4u
+meas tran within_old_qmin min given3 from=3u to=4u
+meas tran within_old_vmax max v(xdut.ch3) from=3u to=4u
+meas tran within_old_vmin min v(xdut.ch3) from=3u to=4u
+meas tran within_old_vsrc find v(src3) at=3u
+let within_old_net_fc = (within_old_q1 - within_old_q0) * 1e15
+let within_old_high_fc = (within_old_qmax - within_old_q0) * 1e15
+let within_old_low_fc = (within_old_qmin - within_old_q0) * 1e15
+let within_old_pin_high_mv = (within_old_vmax - within_old_vsrc) * 1e3
+let within_old_pin_low_mv = (within_old_vmin - within_old_vsrc) * 1e3
+print within_old_net_fc within_old_high_fc within_old_low_fc within_old_pin_high_mv within_old_pin_low_mv
+
+* ACROSS BACK NEW
+meas tran across_back_new_q0 find given12 at=4u
+meas tran across_back_new_q1 find given12 at=5u
+meas tran across_back_new_qmax max given12 from=4u to=5u
+meas tran across_back_new_qmin min given12 from=4u to=5u
+meas tran across_back_new_vmax max v(xdut.ch12) from=4u to=5u
+meas tran across_back_new_vmin min v(xdut.ch12) from=4u to=5u
+meas tran across_back_new_vsrc find v(src12) at=4u
+let across_back_new_net_fc = (across_back_new_q1 - across_back_new_q0) * 1e15
+let across_back_new_high_fc = (across_back_new_qmax - across_back_new_q0) * 1e15
+let across_back_new_low_fc = (across_back_new_qmin - across_back_new_q0) * 1e15
+let across_back_new_pin_high_mv = (across_back_new_vmax - across_back_new_vsrc) * 1e3
+let across_back_new_pin_low_mv = (across_back_new_vmin - across_back_new_vsrc) * 1e3
+print across_back_new_net_fc across_back_new_high_fc across_back_new_low_fc across_back_new_pin_high_mv across_back_new_pin_low_mv
+
+* ACROSS BACK OLD
+meas tran across_back_old_q0 find given5 at=4u
+meas tran across_back_old_q1 find given5 at=5u
+meas tran across_back_old_qmax max given5 from=4u to=5u
+meas tran across_back_old_qmin min given5 from=4u to=5u
+meas tran across_back_old_vmax max v(xdut.ch5) from=4u to=5u
+meas tran across_back_old_vmin min v(xdut.ch5) from=4u to=5u
+meas tran across_back_old_vsrc find v(src5) at=4u
+let across_back_old_net_fc = (across_back_old_q1 - across_back_old_q0) * 1e15
+let across_back_old_high_fc = (across_back_old_qmax - across_back_old_q0) * 1e15
+let across_back_old_low_fc = (across_back_old_qmin - across_back_old_q0) * 1e15
+let across_back_old_pin_high_mv = (across_back_old_vmax - across_back_old_vsrc) * 1e3
+let across_back_old_pin_low_mv = (across_back_old_vmin - across_back_old_vsrc) * 1e3
+print across_back_old_net_fc across_back_old_high_fc across_back_old_low_fc across_back_old_pin_high_mv across_back_old_pin_low_mv
+
+* DISABLE
+meas tran disable_q0 find given12 at=5u
+meas tran disable_q1 find given12 at=6u
+meas tran disable_qmax max given12 from=5u to=6u
+meas tran disable_qmin min given12 from=5u to=6u
+meas tran disable_vmax max v(xdut.ch12) from=5u to=6u
+meas tran disable_vmin min v(xdut.ch12) from=5u to=6u
+meas tran disable_vsrc find v(src12) at=5u
+let disable_net_fc = (disable_q1 - disable_q0) * 1e15
+let disable_high_fc = (disable_qmax - disable_q0) * 1e15
+let disable_low_fc = (disable_qmin - disable_q0) * 1e15
+let disable_pin_high_mv = (disable_vmax - disable_vsrc) * 1e3
+let disable_pin_low_mv = (disable_vmin - disable_vsrc) * 1e3
+print disable_net_fc disable_high_fc disable_low_fc disable_pin_high_mv disable_pin_low_mv
+
+* ENABLE
+meas tran enable_q0 find given10 at=6u
+meas tran enable_q1 find given10 at=7u
+meas tran enable_qmax max given10 from=6u to=7u
+meas tran enable_qmin min given10 from=6u to=7u
+meas tran enable_vmax max v(xdut.ch10) from=6u to=7u
+meas tran enable_vmin min v(xdut.ch10) from=6u to=7u
+meas tran enable_vsrc find v(src10) at=6u
+let enable_net_fc = (enable_q1 - enable_q0) * 1e15
+let enable_high_fc = (enable_qmax - enable_q0) * 1e15
+let enable_low_fc = (enable_qmin - enable_q0) * 1e15
+let enable_pin_high_mv = (enable_vmax - enable_vsrc) * 1e3
+let enable_pin_low_mv = (enable_vmin - enable_vsrc) * 1e3
+print enable_net_fc enable_high_fc enable_low_fc enable_pin_high_mv enable_pin_low_mv
+
 .endc
 .end

@@ -89,8 +89,8 @@ def test_loop_two_pole_margin(tmp_path):
 
 
 def test_settle_takes_the_slowest_step_wherever_it_falls(tmp_path):
-    time = np.arange(2.9e-6, 10.21e-6, 1e-9)
-    levels = (0.3, 0.75) * 4
+    time = np.arange(2.9e-6, 13.61e-6, 1e-9)
+    levels = (0.3, 0.75) * 5
     for slow_step in range(len(post.SWITCHES)):
         pad = np.full_like(time, levels[0])
         for step, start in enumerate(post.SWITCHES):
@@ -303,30 +303,59 @@ def test_leakage_refuses_missing_and_garbled():
         post.leakage_errors(found)
 
 
-def charge_log(tmp_path, charges):
-    (tmp_path / "run.log").write_text("".join(f"{event}_fc = {value}\n" for event, value in charges.items()))
+def charge_values(**events):
+    """Printed figures of the charge bench, every event quiet but those given as (net, high, low, pin_high, pin_low)."""
+    parts = ("net_fc", "high_fc", "low_fc", "pin_high_mv", "pin_low_mv")
+    values = {}
+    for event in post.CHARGE_EVENTS:
+        for part, value in zip(parts, events.get(event, (0.0, 1.0, -1.0, 2.0, -2.0))):
+            values[f"{event}_{part}"] = value
+    return values
 
 
-def test_charge_takes_the_largest_of_either_sign(tmp_path):
-    charges = {event: 10.0 * (index + 1) for index, event in enumerate(post.CHARGE_EVENTS)}
-    charge_log(tmp_path, charges)
-    assert post.charge(tmp_path)["charge_fc"] == pytest.approx(90.0)
-    charges["within_old"] = -120.0
-    charge_log(tmp_path, charges)
+def charge_log(tmp_path, values):
+    (tmp_path / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+
+
+def test_charge_judges_the_peak_not_the_net(tmp_path):
+    # a kick that returns: the net is small, the running charge is not
+    charge_log(tmp_path, charge_values(enable=(146.0, 200.0, -746.0, 610.0, -120.0)))
+    figures = post.charge(tmp_path)
+    assert figures["charge_fc"] == pytest.approx(746.0)
+    assert figures["enable_peak_fc"] == pytest.approx(-746.0)
+    assert figures["enable_net_fc"] == pytest.approx(146.0)
+    assert figures["enable_pin_mv"] == pytest.approx(610.0)
+    assert figures["disable_peak_fc"] == pytest.approx(1.0)
+
+
+def test_charge_takes_the_largest_of_either_sign_in_any_order(tmp_path):
+    values = charge_values(within_old=(-20.0, 5.0, -120.0, 1.0, -1.0), across_new=(90.0, 110.0, -3.0, 1.0, -1.0))
+    charge_log(tmp_path, values)
     assert post.charge(tmp_path)["charge_fc"] == pytest.approx(120.0)
-    charges = dict(reversed(list(charges.items())))
-    charge_log(tmp_path, charges)
+    charge_log(tmp_path, dict(reversed(list(values.items()))))
     assert post.charge(tmp_path)["charge_fc"] == pytest.approx(120.0)
 
 
-def test_charge_refuses_missing_and_garbled(tmp_path):
-    charges = {event: 1.0 for event in post.CHARGE_EVENTS}
-    del charges["disable"]
-    charge_log(tmp_path, charges)
+def test_charge_counts_the_start_and_the_end(tmp_path):
+    # extremes read a little inside the window still leave zero and the net among them
+    charge_log(tmp_path, charge_values(disable=(-300.0, -10.0, -250.0, 1.0, -1.0)))
+    figures = post.charge(tmp_path)
+    assert figures["disable_peak_fc"] == pytest.approx(-300.0)
+    assert figures["charge_fc"] == pytest.approx(300.0)
+
+
+def test_charge_refuses_missing_garbled_and_disordered(tmp_path):
+    values = charge_values()
+    del values["disable_high_fc"]
+    charge_log(tmp_path, values)
     with pytest.raises(post.PostError):
         post.charge(tmp_path)
-    charges["disable"] = "nan"
-    charge_log(tmp_path, charges)
+    values = charge_values()
+    values["enable_pin_low_mv"] = "nan"
+    charge_log(tmp_path, values)
+    with pytest.raises(post.PostError):
+        post.charge(tmp_path)
+    charge_log(tmp_path, charge_values(enable_first=(0.0, -5.0, 5.0, 1.0, -1.0)))
     with pytest.raises(post.PostError):
         post.charge(tmp_path)
 
