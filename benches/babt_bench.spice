@@ -11,6 +11,8 @@
 iref vccd nref 10u
 xnref nref nref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.5 as=2.5 pd=12 ps=12
 xnsink ibias nref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.5 as=2.5 pd=12 ps=12
+* the die's reference line, which the sink empties in power-down
+cline ibias 0 10p
 
 * CHANNEL SOURCES
 * every internal node is modelled as 10 kohm

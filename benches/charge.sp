@@ -3,7 +3,9 @@ BABT charge drawn from the selected node at enable, disable and channel changes
 .include babt_seq.spice
 
 * SUPPLIES
-vdd vdd 0 {vdd}
+* VDD comes up in the first 0.3 us, so the first enable meets a bus that has been powered down
+* since power-on
+vdd vdd 0 pwl(0 0 0.3u {vdd})
 vcc vccd 0 {vccd}
 vio vddio 0 {vddio}
 

@@ -4,7 +4,7 @@
 module babt_seq #(
   parameter int READY_CYCLES = 250,  // 5 us at 50 MHz
   parameter int GAP_CYCLES   = 2,    // dead time between two channels, at least 1
-  parameter int BOOST_CYCLES = 10    // bias filter bypass after power-up, 200 ns
+  parameter int BOOST_CYCLES = 50    // bias start after power-up, 1 us
 ) (
   input  logic        clk,
   input  logic        rst_n,
