@@ -5,7 +5,8 @@ from babt.gmid import BOLTZMANN_OVER_Q
 from babt.kit import KitError
 from babt.modelbench import definitions_of
 from babt.ngspice import NgspiceError, Session
-from babt.trimbench import BenchError, corner_from_environment, deck, read_deck
+from babt.trimbench import (BenchError, check_sources_alone, corner_from_environment, deck, evaluate, parameter_sources,
+                            read_deck)
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "bootstrap.spice"
@@ -39,9 +40,12 @@ def main():
             try:
                 spice.command("set num_threads=1")
                 spice.circuit(lines)
+                sources = parameter_sources(lines)
+                check_sources_alone(lines, ["vin"])
                 for vin in LEVELS:
-                    spice.command(f"alterparam vin={vin:g}")
-                    spice.command("reset")
+                    values = corner["supplies"] | {"vin": vin}
+                    for source, expression in sources.items():
+                        spice.command(f"alter {source} dc={evaluate(expression, values):.12g}")
                     spice.command("op")
                     readings[vin] = pair_vds({node: spice.value(f"v({node})") for node in nodes}, prefix)
             finally:

@@ -11,7 +11,8 @@ from babt import measure, model
 from babt.kit import KitError
 from babt.model import BITS, CODES, REFERENCE_CODE, ModelError
 from babt.ngspice import NgspiceError, Session
-from babt.trimbench import BenchError, TrimBench, corner_from_environment, deck, read_deck
+from babt.trimbench import (BenchError, TrimBench, check_sources_alone, corner_from_environment, deck, evaluate,
+                            parameter_sources, read_deck)
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "benches" / "model_core.spice"
@@ -148,26 +149,28 @@ def latest_plot(spice, kind):
     raise BenchError(f"ngspice holds no plot of {kind}")
 
 
-# ngspice keeps the deck that alterparam needs for one circuit only, so the free block and the forced
-# one each get a session of their own.
 class Block:
     """The bias and core alone, or with ia, ib and out held by sources."""
 
-    def __init__(self, spice, header, netlist, folder, forced):
+    def __init__(self, spice, corner, forced):
         self.spice = spice
         # .noise saves nothing under a .save card, so the free block keeps every vector
-        lines = ["* BABT model block", *deck(header, netlist, BLOCK)[1:-1]]
+        lines = ["* BABT model block", *deck(corner["header"], corner["netlist"], BLOCK)[1:-1]]
         if forced:
             lines += [f".save {' '.join(FORCED_SAVED)}", ".param via=0 vib=0 vout=0"] + [
                 f"{FORCING[node]} {FORCED[node]} 0 {{{PARAMETER[node]}}}" for node in model.NODES]
-        (folder / f"model_{'forced' if forced else 'block'}.sp").write_text("\n".join(lines) + "\n.end\n")
+        (corner["folder"] / f"model_{'forced' if forced else 'block'}.sp").write_text("\n".join(lines) + "\n.end\n")
+        self.sources = parameter_sources(lines)
+        self.values = dict(corner["supplies"])
+        check_sources_alone(lines, ["vin", *PARAMETER.values(), *(f"code{k}" for k in range(BITS))])
         spice.command("set num_threads=1")
         spice.circuit(lines)
 
     def operate(self, values):
-        for name, value in values.items():
-            self.spice.command(f"alterparam {name}={value:.12g}")
-        self.spice.command("reset")
+        """An operating point from scratch with the sources altered to the values, as a fresh load would give."""
+        self.values |= values
+        for source, expression in self.sources.items():
+            self.spice.command(f"alter {source} dc={evaluate(expression, self.values):.12g}")
         self.spice.command("op")
 
     def code_values(self, code):
@@ -280,14 +283,14 @@ def block_parameters(corner):
     folder = corner["folder"]
     with Session() as spice:
         try:
-            block = Block(spice, corner["header"], corner["netlist"], folder, forced=False)
+            block = Block(spice, corner, forced=False)
             points = {vin: block.free_point(vin) for vin in LEVELS}
             noise, measured_source = block.noise_groups(groups, corner["temp"] + 273.15)
         finally:
             (folder / "model_block.log").write_text("\n".join(spice.log) + "\n")
     with Session() as spice:
         try:
-            block = Block(spice, corner["header"], corner["netlist"], folder, forced=True)
+            block = Block(spice, corner, forced=True)
             cores = []
             for vin in LEVELS:
                 core, base = block.core_at(vin, points[vin])

@@ -67,6 +67,8 @@ def _start(library):
     lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
     lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
     lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+    lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+    lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
     callbacks = (_SendChar(_on_char), _SendStat(_on_stat), _ControlledExit(_on_exit))
     _state["callbacks"] = callbacks  # kept alive for as long as the library lives
     # libngspice 45 ignores SPICE_USERINIT_DIR and reads ./.spiceinit, so it starts in an empty folder and
@@ -204,6 +206,19 @@ class Session:
             pairs = np.array([(vec.vcompdata[i][0], vec.vcompdata[i][1]) for i in range(vec.vlength)])
             return pairs[:, 0] + 1j * pairs[:, 1]
         raise NgspiceError(f"vector {name!r} holds no data")
+
+    def vectors(self):
+        """Names of every vector of the current plot."""
+        if self.closed:
+            raise NgspiceError("the session is closed")
+        plot = _state["lib"].ngSpice_CurPlot()
+        names = _state["lib"].ngSpice_AllVecs(plot) if plot else None
+        if not names:
+            raise NgspiceError("no plot holds vectors")
+        found = []
+        while names[len(found)]:
+            found.append(names[len(found)].decode())
+        return found
 
     def value(self, name):
         """The real value of a one-point vector (e.g. a node after 'op'); raises on NaN or a longer vector."""

@@ -1,5 +1,7 @@
+import ast
 import math
 import numbers
+import operator
 import os
 import re
 import sys
@@ -21,6 +23,10 @@ TRIM_SUPPLIES = {"vdd": 1.8, "vccd": 1.8, "vddio": 3.3}
 RAIL_MARGIN = 0.05  # volts
 REPEAT_TOLERANCE = 1e-6  # volts, same code read twice
 SUPPLY_TOLERANCE = 1e-6  # volts
+ANALOG_PATH = "xdut.xtop.xpath."  # nodes set from the first solution
+# Newton's default stop leaves the pad up to tens of microvolts off when it starts near the answer, so the
+# operating points that start from the first solution converge to these tolerances.
+NEWTON = ".options reltol=1e-6 vntol=1e-9"
 
 PAD = "v(pad)"
 SUPPLY_NODES = {"vdd": "v(vdd)", "vccd": "v(vccd)", "vddio": "v(vddio)"}
@@ -104,7 +110,7 @@ def deck(header, netlist, fixture=FIXTURE, saved=None):
         raise BenchError(f"{netlist} defines no subcircuit")
     body = [line for line in without_subcircuits(lines, cells) if line.strip().lower() != ".end"]
     logic = kit_cells(instantiated(body) - cells - subcircuits(body))
-    # reset drops a save command but keeps a .save card
+    # the operating points keep these vectors only
     return ["* BABT trim bench", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", *logic, *body,
             ".save " + " ".join(SAVED if saved is None else saved)]
 
@@ -172,9 +178,10 @@ def analysis_temperature(lines):
     return found.pop()
 
 
-def check_repeat(code, first, again, tolerance=REPEAT_TOLERANCE):
+def check_repeat(code, first, again, before="in the search", after="after more operating points",
+                 tolerance=REPEAT_TOLERANCE):
     if not abs(again - first) <= tolerance:
-        raise BenchError(f"code {code} read {first:.7f} V in the search and {again:.7f} V after more resets, "
+        raise BenchError(f"code {code} read {first:.7f} V {before} and {again:.7f} V {after}, "
                          "so the mismatch sample did not hold")
 
 
@@ -198,26 +205,113 @@ def range_ends(readings, vin=VIN, codes=CODES):
 
 # SIMULATION
 
+def parameter_sources(lines):
+    """{source: expression} of the top-level independent sources whose DC value is one {expression}
+    (v1 a 0 {expression}, or v1 a 0 dc {expression} ac 1)."""
+    found, depth = {}, 0
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        elif not depth and keyword[:1] in ("v", "i") and len(words) >= 4:
+            value = words[4] if words[3].lower() == "dc" and len(words) > 4 else words[3] if len(words) == 4 else ""
+            match = re.fullmatch(r"\{(.+)\}", value)
+            if match:
+                found[keyword] = match[1]
+    return found
+
+
+def check_sources_alone(lines, names):
+    """Raise if a line other than a .param card or a parameter source uses one of the names in an {expression},
+    because altering the sources would leave that line at the value it was loaded with. The files that the
+    lines include directly are read too."""
+    sources = parameter_sources(lines)
+    text = []
+    for line in lines:
+        words = line.split()
+        if words[:1] and words[0].lower() == ".include" and len(words) > 1:
+            try:
+                text += Path(words[1].strip("\"'")).read_text().splitlines()
+            except (OSError, UnicodeDecodeError) as error:
+                raise BenchError(f"can't read {words[1]}: {error}") from None
+        elif not (words[:1] and words[0].lower() in sources):
+            text.append(line)
+    wanted = {name.lower() for name in names}
+    for line in text:
+        if line.lstrip().startswith("*") or line.lower().lstrip().startswith(".param"):
+            continue
+        used = {name.lower() for expression in re.findall(r"\{([^{}]*)\}", line)
+                for name in re.findall(r"[A-Za-z_]\w*", expression)}
+        if used & wanted:
+            raise BenchError(f"{line.strip()!r} uses {', '.join(sorted(used & wanted))}, which the bench sets by "
+                             "altering sources only")
+
+
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+             ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+
+def evaluate(expression, values):
+    """The value of an expression of numbers, names of values, + - * / and parentheses."""
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)) and not isinstance(node.value, bool):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id.lower() not in values:
+                raise BenchError(f"{{{expression}}} needs {node.id}, which the bench does not set")
+            return float(values[node.id.lower()])
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.operand))
+        raise BenchError(f"{{{expression}}} is not an expression that the bench can evaluate")
+
+    try:
+        return walk(ast.parse(expression.strip(), mode="eval"))
+    except (SyntaxError, ZeroDivisionError) as error:
+        raise BenchError(f"{{{expression}}}: {error}") from None
+
+
 class TrimBench:
-    """The fixture loaded once; each operating point sets a code, the supplies and the temperature."""
+    """The fixture loaded once. Each operating point alters the sources of the code and the supplies and sets
+    the temperature, so the mismatch sample is drawn once and every point is checked for what it asked."""
 
     def __init__(self, spice, lines):
         self.spice = spice
+        self.lines = lines
+        self.sources = parameter_sources(lines)
+        check_sources_alone(lines, [*(f"code{bit}" for bit in range(BITS)), *SUPPLY_NODES])
         self.fallbacks = 0
         self.points = 0
+        self.started = False
         spice.command("set num_threads=1")
         spice.circuit(lines)
+        spice.command("save all")
 
     def operate(self, code, supplies, temp):
         """v(pad) at a code, supplies {name: volts} and temperature, after checking that each took effect."""
+        pad = self.solve(code, supplies, temp)
+        if not self.started:
+            self.started = True
+            start = self.node_voltages(ANALOG_PATH)
+            if start:
+                self.load_with(start)
+                again = self.solve(code, supplies, temp)
+                check_repeat(code, pad, again, "from scratch", "from that solution in a fresh load")
+                pad = again
+        return pad
+
+    def solve(self, code, supplies, temp):
         if not 0 <= code < CODES:
             raise BenchError(f"code {code} is outside 0 .. {CODES - 1}")
-        for bit in range(BITS):
-            self.spice.command(f"alterparam code{bit}={code >> bit & 1}")
-        for name, volts in supplies.items():
-            self.spice.command(f"alterparam {name}={volts:.10g}")
-        self.spice.command("reset")
-        # reset restores the header's .temp, so the temperature is set after it
+        values = {f"code{bit}": code >> bit & 1 for bit in range(BITS)} | supplies
+        for source, expression in self.sources.items():
+            self.spice.command(f"alter {source} dc={evaluate(expression, values):.12g}")
         self.spice.command(f"option temp={temp:.10g}")
         printed = self.spice.command("op")
         self.points += 1
@@ -233,6 +327,18 @@ class TrimBench:
                 raise BenchError(f"{node} is {volts[node]:.6g} V after setting {name} to {supplies[name]:g} V")
         check_levels(volts, code, supplies["vdd"])
         return volts[PAD]
+
+    def node_voltages(self, prefix):
+        """{node: volts} of the last operating point's nodes whose names begin with prefix."""
+        names = [name for name in self.spice.vectors() if name.lower().startswith(prefix) and "#" not in name]
+        return {name: self.spice.value(name) for name in names}
+
+    def load_with(self, start):
+        """Load the fixture again with the nodes set to start. Later operating points begin there, and Newton
+        converges in tens of iterations where from scratch it needs gmin stepping."""
+        nodesets = [f".nodeset v({node})={volts:.12g}" for node, volts in start.items()]
+        self.spice.command("remcirc")
+        self.spice.circuit([*self.lines, *nodesets, NEWTON])
 
 
 def corner_from_environment(environ=os.environ):
@@ -273,7 +379,7 @@ def run(corner, fixture=FIXTURE):
         # ENDS OF THE RANGE
         ends = {c: readings[c] if c in readings else bench.operate(c, TRIM_SUPPLIES, TRIM_TEMP) for c in (0, CODES - 1)}
 
-        # A reset that drew the mismatch afresh would move this reading by millivolts.
+        # a mismatch drawn afresh would move this reading by millivolts
         check_repeat(code, readings[code], bench.operate(code, TRIM_SUPPLIES, TRIM_TEMP))
 
         # OFFSET AT THE CORNER

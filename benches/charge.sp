@@ -61,6 +61,7 @@ xdut vdd vccd vddio src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src1
 + d_bank_en0 d_bank_en1 d_oe d_pd d_boost d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 pad babt_bench
 cload pad 0 12p
 
+.option klu
 .control
 save i(vch3) i(vch5) i(vch10) i(vch12) v(src3) v(src5) v(src10) v(src12)
 save v(xdut.ch3) v(xdut.ch5) v(xdut.ch10) v(xdut.ch12)

@@ -67,11 +67,12 @@ cload pad 0 12p
 vdrv drv 0 pwl(0 0.3 1u 0.3 1.0002u 0.75 2u 0.75 2.0002u 0.5 12.7u 0.5 12.7002u 0.3 13.7u 0.3 13.7002u 0.75)
 rdrv drv pad 10k
 
+.option klu
 .control
 save v(pad) v(drv) v(vccd) v(trim_valid) v(d_trim0) v(d_trim1) v(d_trim2) v(d_trim3) v(d_trim4)
 save v(src0) v(src1) v(src2) v(src3) v(src4) v(src5) v(src6) v(src7)
 save v(src8) v(src9) v(src10) v(src11) v(src12) v(src13) v(src14) v(src15)
-tran 1n 14.7u 0 2n
+tran 1n 14.7u 0 20n
 meas tran release1_pad find v(pad) at=0.99u
 meas tran release1_want find v(drv) at=0.99u
 meas tran release2_pad find v(pad) at=1.99u

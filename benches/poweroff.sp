@@ -65,6 +65,7 @@ vdrv drv 0 pwl(0 0.3 1u 0.3 1.0002u 0.75 2u 0.75 2.0002u 0.5 8.2u 0.5 8.2002u 0.
 + 10.2u 0.75 10.2002u 0.3 12.6u 0.3 12.6002u 0.75)
 rdrv drv pad 10k
 
+.option klu
 .control
 save v(pad) v(drv) v(vdd) i(vdd) i(vdrv) v(xdut.xtop.pd_vdd) v(xdut.xtop.oe) v(xdut.xtop.en3) v(xdut.xtop.en0)
 save i(vch0) i(vch1) i(vch2) i(vch3) i(vch4) i(vch5) i(vch6) i(vch7)

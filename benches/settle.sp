@@ -63,6 +63,7 @@ xdut vdd vccd vddio src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src1
 + d_bank_en0 d_bank_en1 d_oe d_pd d_boost d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 pad babt_bench
 cload pad 0 12p
 
+.option klu
 .control
 save v(pad)
 tran 1n 13.61u 2.9u 1n

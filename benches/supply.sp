@@ -55,6 +55,7 @@ xdut vdd vccd vddio src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src1
 + d_bank_en0 d_bank_en1 d_oe d_pd d_boost d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 pad babt_bench
 cload pad 0 12p
 
+.option klu
 .control
 save i(vdd) v(xdut.xtop.xpath.vbp)
 * the peak after enable needs the 1 ns step

@@ -8,8 +8,9 @@ import pytest
 
 from babt import trimbench
 from babt.ngspice import NgspiceError
-from babt.trimbench import (BenchError, analysis_temperature, check_levels, check_repeat, corner_from_environment,
-                            deck, instantiated, kit_cells, offset_mv, range_ends, run, shifter_levels, subcircuits,
+from babt.trimbench import (BenchError, TrimBench, analysis_temperature, check_levels, check_repeat,
+                            check_sources_alone, corner_from_environment, deck, evaluate, instantiated, kit_cells,
+                            offset_mv, parameter_sources, range_ends, run, shifter_levels, subcircuits,
                             without_subcircuits)
 
 ROOT = Path(__file__).parent.parent
@@ -100,6 +101,8 @@ def test_repeat_reading():
         check_repeat(15, 0.6001650, 0.6001630)
     with pytest.raises(BenchError):
         check_repeat(15, 0.6, math.nan)
+    with pytest.raises(BenchError, match="from scratch and 0.6000020 V in a fresh load"):
+        check_repeat(0, 0.6, 0.600002, "from scratch", "in a fresh load")
 
 
 def test_offset_both_signs():
@@ -132,6 +135,32 @@ def test_range_ends_inverted_trim():
 def test_range_ends_missing_or_garbled_fails(readings):
     with pytest.raises(BenchError, match="not a pad voltage"):
         range_ends(readings)
+
+
+# SOURCES OF THE PARAMETERS
+
+def test_parameter_sources_of_the_fixture():
+    sources = parameter_sources((ROOT / "benches" / "trim.spice").read_text().splitlines())
+    assert sources == {"vdd": "vdd", "vcc": "vccd", "vio": "vddio", "vhi": "vccd",
+                       **{f"vt{bit}": f"code{bit}*vccd" for bit in range(5)}}
+
+
+def test_parameter_sources_take_dc_values_at_the_top_only():
+    lines = ["vsrc src 0 dc {vin} ac 1", "vfix a 0 0.6", "ibias 0 b {iref}", ".subckt cell a", "vin a 0 {vx}", ".ends",
+             "vpwl c 0 pwl(0 0 1u {vdd})", "vac d 0 dc 0 ac {vdd_ac}"]
+    assert parameter_sources(lines) == {"vsrc": "vin", "ibias": "iref"}
+
+
+def test_evaluate_expressions_of_the_benches():
+    values = {"code0": 1, "code1": 0, "vdd": 1.8, "vccd": 1.62}
+    assert evaluate("code0*vccd", values) == pytest.approx(1.62)
+    assert evaluate("(1-code0)*vdd", values) == 0.0
+    assert evaluate("(1 - code1) * VDD / 2 + -0.1", values) == pytest.approx(0.8)
+    with pytest.raises(BenchError, match="needs vddio"):
+        evaluate("vddio", values)
+    for bad in ("sqrt(vdd)", "vdd**2", "vdd > 1", "1/0", "vdd +", "'a'"):
+        with pytest.raises(BenchError):
+            evaluate(bad, values)
 
 
 # DECK ASSEMBLY
@@ -225,7 +254,8 @@ def test_corner_missing_or_garbled_fails(tmp_path):
 
 # WHOLE RUN ON A STAND-IN CIRCUIT
 # The stand-in's pad is 0.6 V + OFFSET + STEP (code - 15.5) + v(drift), where v(drift) is 1 mV at 27 C
-# and rises 2 % a kelvin, and its shifter outputs follow the bits and VDD.
+# and rises 2 % a kelvin, and its shifter outputs follow the bits and VDD. Its analog path is a divider,
+# so the fixture is loaded a second time with that node set.
 
 OFFSET, STEP = -3.03e-3, 0.6e-3
 
@@ -234,7 +264,7 @@ def drift(temp):
     return 1e-3 * (1 + 0.02 * (temp - 27))
 
 
-def stand_in(folder, metastable=None):
+def stand_in(folder, metastable=None, offset=OFFSET):
     shifters = []
     for channel in range(16):
         on = channel == 3
@@ -243,14 +273,16 @@ def stand_in(folder, metastable=None):
     shifters += ["eoe oe 0 vdd 0 1", "eoeb oe_b 0 vdd 0 0", "epdb pd_b 0 vdd 0 1", "epd pd_vdd 0 vdd 0 0",
                  "eboostb boost_b 0 vdd 0 1", "eboost boost_vdd 0 vdd 0 0"]
     for bit in range(5):
-        shifters += [f"en{bit} n{bit} 0 b{bit} 0 {{1/vccd}}", f"et{bit} t{bit} 0 n{bit} 0 {{vdd}}", f"etb{bit} t_b{bit} 0 vdd t{bit} 1"]
+        shifters += [f"bn{bit} n{bit} 0 v=v(b{bit})/v(vccd)", f"bt{bit} t{bit} 0 v=v(n{bit})*v(vdd)",
+                     f"etb{bit} t_b{bit} 0 vdd t{bit} 1"]
     if metastable:
         shifters = [line if line.split()[1] != metastable else f"e{metastable} {metastable} 0 vdd 0 0.5" for line in shifters]
     gains = " ".join(f"{STEP * 2 ** bit:.6g}" for bit in range(5))
     (folder / "netlist.spice").write_text("\n".join([
-        ".subckt fake_top vdd vccd b0 b1 b2 b3 b4 pad", *shifters,
+        ".subckt fake_path vdd", "rup vdd middle 1k", "rdown middle 0 1k", ".ends",
+        ".subckt fake_top vdd vccd b0 b1 b2 b3 b4 pad", *shifters, "xpath vdd fake_path",
         "idrift 0 drift 1m", "rdrift drift 0 1 tc1=0.02",
-        f"epad pad 0 poly(6) n0 0 n1 0 n2 0 n3 0 n4 0 drift 0 {0.6 + OFFSET - 15.5 * STEP:.9g} {gains} 1",
+        f"epad pad 0 poly(6) n0 0 n1 0 n2 0 n3 0 n4 0 drift 0 {0.6 + offset - 15.5 * STEP:.9g} {gains} 1",
         ".ends", ".subckt fake_ip vdd vccd b0 b1 b2 b3 b4 pad", "xtop vdd vccd b0 b1 b2 b3 b4 pad fake_top", ".ends", ""]))
     (folder / "header.spice").write_text(".option seed=1\n.temp 125\n.param vdd=1.98\n.param vccd=1.62 vddio=3.6\n")
     (folder / "fixture.spice").write_text("\n".join([
@@ -273,8 +305,11 @@ def test_stand_in_known_answer(tmp_path):
     # held at code 19, the corner's 125 C adds 2 mV of drift to the 0.03 mV left at 25 C
     assert offset_mv(pad) == pytest.approx(abs(OFFSET + STEP * 3.5 + drift(125)) * 1e3, abs=1e-6)
     assert offset_mv(pad) == pytest.approx(2.03, abs=1e-6)
-    assert bench.points == len(readings) + 2
-    assert (tmp_path / "trim.log").read_text().count("Doing analysis at TEMP = 25.000000") == len(readings) + 1
+    # the first code is read again in the second load
+    assert bench.points == len(readings) + 3
+    log = (tmp_path / "trim.log").read_text()
+    assert log.count("Doing analysis at TEMP = 25.000000") == len(readings) + 2
+    assert log.count("Circuit: * babt trim bench") == 2
     # the search read both ends, and they are reused
     assert ends == {0: readings[0], 31: readings[31]}
     figures = range_ends(ends)
@@ -291,7 +326,7 @@ def test_stand_in_ends_read_when_the_search_skips_them(tmp_path, monkeypatch):
     monkeypatch.setattr(trimbench, "search", middle_only)
     code, readings, ends, pad, bench = run(stand_in(tmp_path), tmp_path / "fixture.spice")
     assert sorted(readings) == [18, 19, 20]
-    assert bench.points == 3 + 2 + 2
+    assert bench.points == 3 + 1 + 2 + 2
     assert ends[0] == pytest.approx(0.6 + OFFSET - 15.5 * STEP + drift(25), abs=1e-9)
     assert ends[31] == pytest.approx(0.6 + OFFSET + 15.5 * STEP + drift(25), abs=1e-9)
 
@@ -314,6 +349,44 @@ def test_command_prints_range_figures(tmp_path, monkeypatch, capsys):
 def test_stand_in_metastable_shifter_fails(tmp_path):
     with pytest.raises(BenchError, match=r"xdut\.xtop\.pd_b = 0\.9"):
         run(stand_in(tmp_path, metastable="pd_b"), tmp_path / "fixture.spice")
+
+
+def test_stand_in_second_load_of_another_sample_fails(tmp_path, monkeypatch):
+    corner = stand_in(tmp_path)
+    first_load = TrimBench.load_with
+
+    def another_sample(bench, start):
+        stand_in(tmp_path, offset=OFFSET + 5e-6)
+        first_load(bench, start)
+
+    monkeypatch.setattr(TrimBench, "load_with", another_sample)
+    with pytest.raises(BenchError, match="in a fresh load, so the mismatch sample did not hold"):
+        run(corner, tmp_path / "fixture.spice")
+
+
+def test_start_holds_the_analog_path_only(tmp_path):
+    stand_in(tmp_path)
+    lines = deck(tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path / "fixture.spice")
+    with trimbench.Session() as spice:
+        bench = TrimBench(spice, lines)
+        bench.solve(16, {"vdd": 1.8, "vccd": 1.8, "vddio": 3.3}, 25.0)
+        assert "xdut.xtop.t4" in bench.node_voltages("xdut.xtop.")
+        assert bench.node_voltages(trimbench.ANALOG_PATH) == {"xdut.xtop.xpath.middle": pytest.approx(0.9, abs=1e-9)}
+        # a new supply reaches the divider through its altered source alone
+        bench.solve(16, {"vdd": 1.62, "vccd": 1.62, "vddio": 3.0}, 125.0)
+        assert bench.node_voltages(trimbench.ANALOG_PATH)["xdut.xtop.xpath.middle"] == pytest.approx(0.81, abs=1e-9)
+        assert bench.points == 2
+
+
+def test_parameters_used_beyond_the_sources_fail(tmp_path):
+    stand_in(tmp_path)
+    with open(tmp_path / "netlist.spice", "a") as netlist:
+        netlist.write(".subckt loaded a\nrload a 0 {1k*vdd}\n.ends\n")
+    lines = deck(tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path / "fixture.spice")
+    with trimbench.Session() as spice:
+        with pytest.raises(BenchError, match=r"'rload a 0 \{1k\*vdd\}' uses vdd"):
+            TrimBench(spice, lines)
+    check_sources_alone([".param vdd=1.8 half={vdd/2}", "vdd vdd 0 {vdd}", "* r1 a 0 {vdd}", "r2 a 0 {rload}"], ["vdd"])
 
 
 def test_stand_in_ngspice_error_fails(tmp_path):
