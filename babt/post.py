@@ -204,7 +204,7 @@ def poweroff(folder):
 BANKS = ("a", "b")
 LEVELS = ("low", "high")  # the selected node at 0.3 and at 0.75 V
 CHARGE_EVENTS = ("enable_first", "across_new", "across_old", "within_new", "within_old",
-                 "across_back_new", "across_back_old", "disable", "enable")
+                 "across_back_new", "across_back_old", "disable", "enable", "enable_soon")
 
 
 def leakage_errors(values):

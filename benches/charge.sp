@@ -30,11 +30,13 @@ vch15 src15 0 0.5
 
 * CONTROL
 * En at 1 us on channel 10 (bank B). Channel 3 (bank A) at 2 us, channel 5 (bank A) at 3 us and
-* channel 12 (bank B) at 4 us. En falls at 5 us and rises again at 6 us on channel 10. Each
-* event's window is the microsecond that follows it. The peak is taken on the running charge from
+* channel 12 (bank B) at 4 us. En falls at 5 us and rises again at 6 us on channel 10, then falls
+* at 7 us and rises 60 ns later, so pd is high for four cycles only. Each event's window is the
+* microsecond that follows it. The peak is taken on the running charge from
 * the window's start and the net at its end, and the pin is the node's side of its 10 kohm.
 vrst rst_n 0 pwl(0 0 100n 0 100.2n {vccd})
-ven en 0 pwl(0 0 1u 0 1.0002u {vccd} 5u {vccd} 5.0002u 0 6u 0 6.0002u {vccd})
+ven en 0 pwl(0 0 1u 0 1.0002u {vccd} 5u {vccd} 5.0002u 0 6u 0 6.0002u {vccd} 7u {vccd} 7.0002u 0 7.06u 0
++ 7.0602u {vccd})
 vsel3 sel3 0 pwl(0 {vccd} 2u {vccd} 2.0002u 0 4u 0 4.0002u {vccd})
 vsel2 sel2 0 pwl(0 0 3u 0 3.0002u {vccd} 6u {vccd} 6.0002u 0)
 vsel1 sel1 0 pwl(0 {vccd} 3u {vccd} 3.0002u 0 6u 0 6.0002u {vccd})
@@ -65,7 +67,7 @@ cload pad 0 12p
 .control
 save i(vch3) i(vch5) i(vch10) i(vch12) v(src3) v(src5) v(src10) v(src12)
 save v(xdut.ch3) v(xdut.ch5) v(xdut.ch10) v(xdut.ch12)
-tran 0.5n 7u 0 0.5n
+tran 0.5n 8.06u 0 0.5n
 
 * RUNNING CHARGE
 * charge given by a node, so that a positive figure leaves the node
@@ -209,5 +211,19 @@ let enable_pin_high_mv = (enable_vmax - enable_vsrc) * 1e3
 let enable_pin_low_mv = (enable_vmin - enable_vsrc) * 1e3
 print enable_net_fc enable_high_fc enable_low_fc enable_pin_high_mv enable_pin_low_mv
 
+* ENABLE SOON AFTER A DISABLE
+meas tran enable_soon_q0 find given10 at=7.06u
+meas tran enable_soon_q1 find given10 at=8.06u
+meas tran enable_soon_qmax max given10 from=7.06u to=8.06u
+meas tran enable_soon_qmin min given10 from=7.06u to=8.06u
+meas tran enable_soon_vmax max v(xdut.ch10) from=7.06u to=8.06u
+meas tran enable_soon_vmin min v(xdut.ch10) from=7.06u to=8.06u
+meas tran enable_soon_vsrc find v(src10) at=7.06u
+let enable_soon_net_fc = (enable_soon_q1 - enable_soon_q0) * 1e15
+let enable_soon_high_fc = (enable_soon_qmax - enable_soon_q0) * 1e15
+let enable_soon_low_fc = (enable_soon_qmin - enable_soon_q0) * 1e15
+let enable_soon_pin_high_mv = (enable_soon_vmax - enable_soon_vsrc) * 1e3
+let enable_soon_pin_low_mv = (enable_soon_vmin - enable_soon_vsrc) * 1e3
+print enable_soon_net_fc enable_soon_high_fc enable_soon_low_fc enable_soon_pin_high_mv enable_soon_pin_low_mv
 .endc
 .end
