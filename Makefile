@@ -78,10 +78,14 @@ plots: setup
 	$(PIP_INSTALL) requirements-plots.txt
 	$(PYTHON) -m babt.plots
 
-# each configuration is run whole, and the pending list is printed even when one fails
+# Each configuration is run whole, and the pending list is printed even when one fails. ngspice
+# runs slow each other down when every core is busy: on 8 cores, 5 trim jobs took 27 % less CPU
+# than 8 and finished sooner, so about 60 % of the cores are used.
+JOBS ?= $(shell n=$$(nproc); echo $$(( (n * 3 + 4) / 5 )))
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; cat signoff/pending; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
