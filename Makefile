@@ -79,9 +79,9 @@ plots: setup
 	$(PYTHON) -m babt.plots
 
 # Each configuration is run whole, and the pending list is printed even when one fails. ngspice
-# runs slow each other down when every core is busy: on 8 cores, 5 trim jobs took 27 % less CPU
-# than 8 and finished sooner, so about 60 % of the cores are used.
-JOBS ?= $(shell n=$$(nproc); echo $$(( (n * 3 + 4) / 5 )))
+# runs slow each other down when every core is busy: on 8 cores, 6 trim jobs took 10 % less CPU
+# than 8 in the same wall time, so three quarters of the cores are used.
+JOBS ?= $(shell n=$$(nproc); echo $$(( (n * 3 + 3) / 4 )))
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -56,7 +56,7 @@ def loop(folder):
 # TRANSIENTS
 
 SETTLE_TOLERANCE = 1e-3  # volts, to the final pad value
-SWITCHES = (3.01e-6, 4.21e-6, 5.41e-6, 6.61e-6, 7.81e-6, 9.01e-6, 11.21e-6, 12.41e-6)  # the clock edges that take each new channel in the settling bench
+SWITCHES = (3.01e-6, 3.81e-6, 4.61e-6, 5.41e-6, 6.21e-6, 7.01e-6, 9.21e-6, 10.01e-6)  # the clock edges that take each new channel in the settling bench
 STARTUP = 1.01e-6  # the clock edge that takes en in the start-up bench
 POWER_UP = 0.23e-6  # the clock edge on which pd falls in the supply bench
 BIAS_WINDOW = 4e-6  # end of the record of vbp after power-up, well before the bench powers down

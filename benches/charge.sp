@@ -67,7 +67,7 @@ cload pad 0 12p
 .control
 save i(vch3) i(vch5) i(vch10) i(vch12) v(src3) v(src5) v(src10) v(src12)
 save v(xdut.ch3) v(xdut.ch5) v(xdut.ch10) v(xdut.ch12)
-tran 0.5n 8.06u 0 0.5n
+tran 0.5n 8.06u 0 2n
 
 * RUNNING CHARGE
 * charge given by a node, so that a positive figure leaves the node

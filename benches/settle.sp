@@ -26,21 +26,21 @@ vch13 src13 0 0.5
 vch15 src15 0 0.5
 
 * CONTROL
-* Channel 1 from 0.2 us, then a new channel every 1.2 us from 3 us: 9 (bank B, same level), 14 (up,
+* Channel 1 from 0.2 us, then a new channel every 0.8 us from 3 us: 9 (bank B, same level), 14 (up,
 * bank B), 1 (down, B to A), 6 (up, bank A), 1 (down, bank A) and 14 (up, A to B). The first change
 * leaves the buffer's input alone on the bank switch's charge through the dead time at 0.3 V.
-* Then 6 at 11.2 us (up, B to A), onto bus A left at 0.3 V and idle for 2.2 us, and 9 at 12.4 us
+* Then 6 at 9.2 us (up, B to A), onto bus A left at 0.3 V and idle for 2.2 us, and 9 at 10 us
 * (down, A to B), onto bus B left at 0.75 V.
 vrst rst_n 0 pwl(0 0 100n 0 100.2n {vccd})
 ven en 0 pwl(0 0 200n 0 200.2n {vccd})
-vsel3 sel3 0 pwl(0 0 3u 0 3.0002u {vccd} 5.4u {vccd} 5.4002u 0 9u 0 9.0002u {vccd} 11.2u {vccd} 11.2002u 0
-+ 12.4u 0 12.4002u {vccd})
-vsel2 sel2 0 pwl(0 0 4.2u 0 4.2002u {vccd} 5.4u {vccd} 5.4002u 0 6.6u 0 6.6002u {vccd} 7.8u {vccd} 7.8002u 0 9u 0 9.0002u {vccd}
-+ 12.4u {vccd} 12.4002u 0)
-vsel1 sel1 0 pwl(0 0 4.2u 0 4.2002u {vccd} 5.4u {vccd} 5.4002u 0 6.6u 0 6.6002u {vccd} 7.8u {vccd} 7.8002u 0 9u 0 9.0002u {vccd}
-+ 12.4u {vccd} 12.4002u 0)
-vsel0 sel0 0 pwl(0 {vccd} 4.2u {vccd} 4.2002u 0 5.4u 0 5.4002u {vccd} 6.6u {vccd} 6.6002u 0 7.8u 0 7.8002u {vccd} 9u {vccd} 9.0002u 0
-+ 12.4u 0 12.4002u {vccd})
+vsel3 sel3 0 pwl(0 0 3u 0 3.0002u {vccd} 4.6u {vccd} 4.6002u 0 7u 0 7.0002u {vccd} 9.2u {vccd} 9.2002u 0
++ 10u 0 10.0002u {vccd})
+vsel2 sel2 0 pwl(0 0 3.8u 0 3.8002u {vccd} 4.6u {vccd} 4.6002u 0 5.4u 0 5.4002u {vccd} 6.2u {vccd} 6.2002u 0 7u 0 7.0002u {vccd}
++ 10u {vccd} 10.0002u 0)
+vsel1 sel1 0 pwl(0 0 3.8u 0 3.8002u {vccd} 4.6u {vccd} 4.6002u 0 5.4u 0 5.4002u {vccd} 6.2u {vccd} 6.2002u 0 7u 0 7.0002u {vccd}
++ 10u {vccd} 10.0002u 0)
+vsel0 sel0 0 pwl(0 {vccd} 3.8u {vccd} 3.8002u 0 4.6u 0 4.6002u {vccd} 5.4u {vccd} 5.4002u 0 6.2u 0 6.2002u {vccd} 7u {vccd} 7.0002u 0
++ 10u 0 10.0002u {vccd})
 * trim code 16 from reset, no fuse word
 vtc4 tc4 0 0
 vtc3 tc3 0 0
@@ -66,7 +66,7 @@ cload pad 0 12p
 .option klu
 .control
 save v(pad)
-tran 1n 13.61u 2.9u 1n
+tran 1n 10.81u 2.9u 1n
 wrdata settle.dat v(pad)
 .endc
 .end

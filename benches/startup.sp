@@ -59,7 +59,7 @@ cload pad 0 12p
 .option klu
 .control
 save v(pad)
-tran 2n 12u 0.9u 20n
+tran 2n 8u 0.9u 20n
 wrdata startup.dat v(pad)
 .endc
 .end

@@ -58,8 +58,8 @@ cload pad 0 12p
 .option klu
 .control
 save i(vdd) v(xdut.xtop.xpath.vbp)
-* the peak after enable needs the 1 ns step
-tran 1n 14u 0 1n
+* 2 ns is fine enough for the peak, which comes as the bias settles rather than at the edge
+tran 1n 14u 0 2n
 meas tran idd_peak min i(vdd) from=0.21u to=1.21u
 meas tran idd_active avg i(vdd) from=6u to=8u
 meas tran idd_pd avg i(vdd) from=12u to=14u

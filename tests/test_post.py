@@ -89,7 +89,7 @@ def test_loop_two_pole_margin(tmp_path):
 
 
 def test_settle_takes_the_slowest_step_wherever_it_falls(tmp_path):
-    time = np.arange(2.9e-6, 13.61e-6, 1e-9)
+    time = np.arange(2.9e-6, 10.81e-6, 1e-9)
     levels = (0.3, 0.75) * 5
     for slow_step in range(len(post.SWITCHES)):
         pad = np.full_like(time, levels[0])
