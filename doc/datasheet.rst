@@ -13,10 +13,9 @@ residual offset is removed by a five-bit current DAC in the buffer's mirror, tri
 the tester and then read from the die's fuses.
 
 Every figure in this datasheet comes from the sign-off run ``signoff run signoff/babt.toml``
-of the clean-clone CI run at commit 4fd3962 unless another run is named. In it the core
+of the clean-clone CI run at commit 43fe79e unless another run is named. In it the core
 (buffer and trim DAC) is simulated from its extracted layout and the other blocks from their
-schematics, with estimated wire loads. The commits after 4fd3962 change a fault patch, the
-power-off bench's window for the pad current, a plot's title and documents.
+schematics, with estimated wire loads.
 
 Operating conditions
 --------------------
@@ -44,24 +43,24 @@ The corners are tt, ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1
 =================================  ===========  ==========  ==========  ==========  ==========
 Parameter                          Limit        tt          ss_cold     ff_hot      fs_hot
 =================================  ===========  ==========  ==========  ==========  ==========
-Offset after trim, 20 seeds        <= 3 mV      0.322 mV    0.815 mV    0.776 mV    0.577 mV
-Settling to 1 mV after a switch    <= 500 ns    160 ns      134 ns      182 ns      192 ns
+Offset after trim, 20 seeds        <= 3 mV      0.295 mV    0.779 mV    1.080 mV    0.468 mV
+Settling to 1 mV after a switch    <= 500 ns    155.0 ns    134.3 ns    176.5 ns    180.6 ns
 Gain error, 0.3 to 0.75 V          <= 1.0 %     0.147 %     0.138 %     0.181 %     0.197 %
 -3 dB bandwidth, 12 pF             >= 10 MHz    16.5 MHz    17.8 MHz    15.8 MHz    12.5 MHz
-Phase margin, 2 to 15 pF           >= 55 deg    71.3 deg    76.3 deg    61.9 deg    71.4 deg
-PSRR at 10 kHz                     >= 50 dB     72.8 dB     64.4 dB     78.2 dB     69.4 dB
-Start-up, 0.3 V channel            <= 5 us      0.31 us     0.37 us     0.24 us     0.42 us
-Noise, 100 Hz to 10 MHz, total     <= 200 uV    65.6 uV     53.4 uV     81.7 uV     80.9 uV
-Noise, buffer alone                             51.4 uV     39.4 uV     66.8 uV     65.7 uV
+Phase margin, 2 to 15 pF           >= 55 deg    71.3 deg    76.3 deg    62.0 deg    71.4 deg
+PSRR at 10 kHz                     >= 50 dB     72.9 dB     64.4 dB     78.4 dB     69.4 dB
+Start-up, 0.3 V channel            <= 5 us      1.033 us    1.121 us    0.877 us    1.435 us
+Noise, 100 Hz to 10 MHz, total     <= 200 uV    65.4 uV     53.3 uV     81.2 uV     80.4 uV
+Noise, buffer alone                             51.1 uV     39.3 uV     66.2 uV     65.0 uV
 VDD current, active                <= 0.8 mA    0.396 mA
-VDD current, power-down            <= 2 uA                              0.028 uA
+VDD current, power-down            <= 2 uA                              0.017 uA
 Function on bank A                 10 of 10     10          10          10          10
 Reads on bank B, fused code        8 of 8       8           8           8           8
 Power-off behaviour                12 of 12     12          12          12          12
-Phase margin at 1.62 V, 15 pF      >= 55 deg                            61.1 deg
+Phase margin at 1.62 V, 15 pF      >= 55 deg                            61.2 deg
 Pair VDS, 0.3 and 0.75 V           >= 3 kT/q    5.11        6.48        3.94        4.78
 Leakage of the open switches       <= 100 uV    0.001 uV    0.000 uV    0.770 uV    0.393 uV
-Charge from a node, worst event    <= 1000 fC   177 fC      262 fC      167 fC      190 fC
+Peak charge, worst event           <= 500 fC    227 fC      252 fC      225 fC      269 fC
 Model against transistors          <= 1 mV      0.015 mV    0.012 mV    0.029 mV    0.023 mV
 =================================  ===========  ==========  ==========  ==========  ==========
 
@@ -83,8 +82,8 @@ The bandwidth fell from 14.6 to 12.5 MHz at fs_hot against the eight-channel bus
 release, because the input now also sees a bank switch and 0.2 pF of wire on each bank bus. The
 input pole (10 kohm, channel and bank switch, bus and the pair's gate) stays above 30 MHz.
 
-Before trim, the offset at code 16 over the 20 seeds at tt has a mean of +0.04 mV and a sigma
-of 2.33 mV (-4.74 to +4.86 mV), read from the trim bench's readings at the code nearest 16 and
+Before trim, the offset at code 16 over the 20 seeds at tt has a mean of -0.07 mV and a sigma
+of 1.89 mV (-2.88 to +4.11 mV), read from the trim bench's readings at the code nearest 16 and
 the seed's own step. The crossings that the four corners leave out are in ``doc/crossings.rst``.
 
 .. image:: plots/pad_error.png
@@ -110,7 +109,7 @@ ch_en_n0 to ch_en_n15       vccd          channel enables, active low
 bank_en_n0, bank_en_n1      vccd          bank switch enables (A, B), active low
 oe_n                        vccd          output switch enable, active low
 pd                          vccd          power-down, active high
-boost                       vccd          bias filter bypass after power-up, active high
+boost                       vccd          bias start after power-up, active high
 trim0 to trim4              vccd          trim code, from the trim register
 vdd, vss                    supply        analog supply
 vccd                        supply        logic supply of the shifters
@@ -130,14 +129,18 @@ picks the bank (0 for bank A, channels 0 to 7).
 ==============================  ==========================================================
 Event                           Sequence
 ==============================  ==========================================================
-en rises                        channel and its bank switch close, then pd falls and oe
-                                rises in the same cycle, and boost rises for 10 cycles
+en rises                        the channel and its bank switch close on the edge that
+                                takes en, with pd still high. One cycle (20 ns) later pd
+                                falls, oe rises and boost rises for 50 cycles (1 us)
 sel changes within a bank       old channel opens, two cycles (40 ns) with none, new
-                                channel closes; the bank switch stays closed
+                                channel closes. The bank switch stays closed
 sel changes to the other bank   old channel and bank switch open together, two cycles
                                 with neither, new bank switch and channel close together
 en falls                        pd rises and oe falls, the channel and its bank switch
                                 open one cycle later
+rst_n low                       every switch opens at once and pd rises. The first channel
+                                and bank switch after the release close on the third
+                                rising edge (GAP_CYCLES + 1), at least 40 ns later
 ready                           rises 250 cycles (5 us) after power-up
 ==============================  ==========================================================
 
@@ -145,16 +148,25 @@ At most one of the sixteen channels is closed, a channel closes only with its ow
 and the two bank switches are never closed together. pd and oe always move together. With oe
 low and the amplifier powered, the loop would be open and the output would sit at a rail.
 
-The self-checking testbench (``rtl/tb_babt_seq.sv``, Icarus) runs 60,000 random cycles and the
-directed cases of the fuse read path and of reset in every state against a reference model,
-on three parameter sets, and reports 0 failures. No output is unknown after reset. The same
-design drives the transistor circuit through d_cosim in the function, settling, start-up,
-supply, power-off and charge benches.
+The channel stays closed with pd high for one cycle at each rise and fall of en. This is the
+chosen order of power and switches, so that the node meets the buffer's input before the
+amplifier starts and the pad is released before the node is let go. At every other time with
+pd high, every channel and both bank switches are open. Break-before-make (40 ns with no channel
+and no bank switch closed) also holds across a reset, because reset loads the dead-time counter.
 
-The buffer reaches 1 mV of its final value 0.24 to 0.42 us after en is taken (start-up row,
-0.3 V channel, the slowest case), so ``ready`` at 5 us leaves a margin of more than ten. A
-channel switch settles within 192 ns at worst, well inside the first read after the dead
-time. The ready count runs on from power-up through channel switches, so ``ready`` falls only
+The self-checking testbench (``rtl/tb_babt_seq.sv``, Icarus) runs 60,000 random cycles and the
+directed cases against a reference model, on three parameter sets, and reports 0 failures. It
+times every dead time in nanoseconds. It resets the sequencer in each of its states and during
+boost with en already on the other bank (48 cases), and it drives fuse_valid glitches of one to
+three clocks and fuse words that change while fuse_valid is high. No output is unknown after
+reset. The same design drives the transistor circuit through d_cosim in the function,
+settling, start-up, supply, power-off and charge benches.
+
+The buffer reaches 1 mV of its final value 0.88 to 1.44 us after en is taken (start-up row,
+0.3 V channel, the slowest case), so ``ready`` at 5 us leaves a margin of more than three. The
+soft power-up made start-up slower (0.24 to 0.42 us before), because vbp now falls from VDD on
+the 10 uA sink. A channel switch settles within 181 ns at worst, well inside the first
+read after the dead time. The ready count runs on from power-up through channel switches, so ``ready`` falls only
 for the dead time of a switch and rises again as the new channel closes. The tester therefore
 waits out the settling time itself after each switch.
 
@@ -165,11 +177,11 @@ corner at a time with a 5 % derate and the routed parasitics.
 ===================================  ==============================  ======================
 Figure                               Value                           Corner
 ===================================  ==============================  ======================
-Worst setup slack                    10.84 ns                        ss, -40 C, 1.60 V
-Worst hold slack                     0.122 ns                        ff, 100 C, 1.95 V
+Worst setup slack                    11.25 ns                        ss, -40 C, 1.60 V
+Worst hold slack                     0.140 ns                        ff, 100 C, 1.95 V
 Routing and antenna violations       0
-Die                                  98.39 x 98.39 um
-Cells after routing                  310 logic cells, 54 flip-flops
+Die                                  100.74 x 100.74 um
+Cells after routing                  321 logic cells, 58 flip-flops
 ===================================  ==============================  ======================
 
 Inputs and outputs each have a fifth of the period (4 ns) outside the block, counted from
@@ -186,25 +198,35 @@ the whole word odd, so a blank word (all zeros) and a word of all ones are both 
 ==================  ===========================================================================
 Signal              Behaviour
 ==================  ===========================================================================
-trim[4:0]           16 from reset; the fuse code once a good word is read, or trim_code on trim_load
+fuse_valid          level from the die's fuse controller, through two synchroniser flops
+fuse_word[5:0]      taken on edge 6 with no synchroniser, so it must be settled within 80 ns of
+                    the rise of fuse_valid and held while fuse_valid is high
+trim[4:0]           16 from reset, then the fuse code once a good word is read, or trim_code on
+                    trim_load
 trim_valid          low from reset until a good fuse word is read or trim_load is seen
-fuse_error          set when the word read fails its parity; trim stays at 16
-trim_override       set by trim_load; fuse_valid is then ignored until reset
+fuse_error          set on edge 6 when the word fails its parity, with trim left at 16. It stays
+                    high until reset, also after a trim_load
+trim_override       set by trim_load, so trim came from trim_code. fuse_valid is then ignored
+                    until reset
 ==================  ===========================================================================
 
-fuse_valid is a level from the die's fuse controller and can rise at any time after reset, or
-never. It passes two flops, and the word is read on the clock after the synchronised level is
-seen high, so a word whose bits settle a little after fuse_valid rises is read settled. The
-word is read once a reset. trim_load is a one-cycle pulse in the clock's domain. It writes
-trim_code at any time, also in the cycle of a fuse read, and the tester's trim search uses it
-before the fuses are blown. A tester or the die's firmware can tell a read at mid-code from a
-trimmed one by trim_valid.
+fuse_valid can rise at any time after reset, or never, and it must be a level. Edges are
+counted from the first that samples fuse_valid high (edge 1). Edges 1 and 2 are the
+synchroniser, and the word is taken on edge 6, the fourth edge in a row that sees the
+synchronised level high, 100 to 120 ns after fuse_valid rises. A pulse seen at one to three
+edges reads nothing, and a low edge starts the count again. The word is read once a reset.
+
+trim_load is a one-cycle pulse in the clock's domain. It writes trim_code at any time, and it
+wins in the cycle of a fuse read. The tester's trim search uses it before the fuses are blown.
+A trim_load after a refused word leaves fuse_error high as the record of the failed read, with
+trim_override high and trim at the loaded code. A tester or the die's firmware can tell a read
+at mid-code from a trimmed one by trim_valid.
 
 Power-down and power-off
 ------------------------
 
 In power-down (pd high) both stages and the bias are cut off by their pfet_01v8 headers, every
-channel, both bank switches and the output switch are open, and VDD draws 0.028 uA at ff_hot
+channel, both bank switches and the output switch are open, and VDD draws 0.017 uA at ff_hot
 and 125 C. The pad is then released: the function bench forces 0.3 V and 0.75 V on it through
 10 kohm after reset and after each power-down, and it must follow within 10 mV (1 uA of
 leakage).
@@ -227,20 +249,61 @@ n-well at 0 V, so a node at 0.75 V would forward-bias its drain junction, turn i
 the nodes through the mux, and the output switch's pfet would tie the pad to the buffer.
 
 With VDD absent, vccd up and the nodes at 0.3 and 0.75 V, the power-off bench reads these
-currents (``signoff sim signoff/babt.toml poweroff`` at commit 826c707, every corner):
+currents:
 
 ===========================================  ==========  ==========  ==========  ==========
 Current into the IP                          tt          ss_cold     ff_hot      fs_hot
 ===========================================  ==========  ==========  ==========  ==========
-Worst node, any of 16                        0.019 nA    0.011 nA    0.058 nA    0.039 nA
-Pad forced to 0.3 V through 10 kohm          2.7 nA      1.4 nA      29.8 nA     1.6 nA
-Pad forced to 0.75 V through 10 kohm         5.1 nA      3.1 nA      326 nA      29.4 nA
+Worst node, any of 16                        0.019 nA    0.012 nA    0.058 nA    0.039 nA
+Pad forced to 0.3 V through 10 kohm          -9.2 nA     -2.0 nA     35.1 nA     2.0 nA
+Pad forced to 0.75 V through 10 kohm         8.1 nA      2.9 nA      363 nA      33.3 nA
 ===========================================  ==========  ==========  ==========  ==========
 
 The pad's current at ff_hot is the subthreshold current of the 120 um output switch at VGS of
-0 V, with the buffer's output at 0 V. It moves a pad driven through 10 kohm by 3.3 mV. rst_n
-must be held low while vccd ramps, as for any logic, so that no flop starts with two channels
-or two banks enabled.
+0 V, with the buffer's output at 0 V. It moves a pad driven through 10 kohm by 3.6 mV. At tt
+and ss_cold the pad held at 0.3 V now sources a few nanoamperes (2.7 and 1.4 nA into the IP at
+commit 826c707), which we have not traced. The figure is printed and not judged. rst_n must be
+held low while vccd ramps, as for any logic, so that no flop starts with two channels or two
+banks enabled.
+
+Switch type
+-----------
+
+The specification names a low-threshold transmission-gate multiplexer. Every signal switch here
+(sixteen channel switches, two bank switches and the output switch) is an nfet_01v8_lvt alone,
+because of the supply order above. With VDD absent while vccd and the nodes are live, a pfet
+beside each nfet would have its gate and n-well at 0 V, so a node at 0.75 V would forward-bias
+its drain junction, turn the pfet on and join the nodes through the multiplexer.
+
+We compared both types in one run. A scratch copy put the first release's transmission gates
+back (nfet 4/0.15 with pfet 4/0.35 a channel, 100/0.15 with 100/0.35 at the output) and added a
+pfet 8/0.35 beside each bank nfet, at commit e805e3c on the branch tg-compare. The present
+switches (5/0.15, 8/0.15 and 120/0.15) ran at commit 86854f1, before the soft power-up. Each copy
+ran ``python3 -m babt.headroom --corners ss_cold,fs_cold`` (fs_cold is fs, -40 C, 1.62 V, from
+the crossings table), and ``signoff sim signoff/babt.toml ac --corner fs_hot``, ``charge`` and
+``poweroff`` at every corner, with the core extracted and the switches as schematics.
+
+=============================================  ==================  ==================
+Figure                                         Transmission gate   nfet_01v8_lvt alone
+=============================================  ==================  ==================
+Channel R_on at 0.75 V, ss_cold                1,453 ohm           1,116 ohm
+Channel R_on at 0.75 V, fs, -40 C, 1.62 V      1,243 ohm           1,246 ohm
+Bank switch R_on at 0.75 V, ss_cold            710 ohm             739 ohm
+Output switch R_on at 0.75 V, ss_cold          48.2 ohm            41.3 ohm
+Bandwidth at fs_hot, 0.3 V                     12.3 MHz            12.5 MHz
+Peak charge, change within a bank, worst       -200 fC             -187 fC
+Peak charge, change across banks, worst        +276 fC             +325 fC
+Current from a node with VDD absent, worst     15.9 uA             0.058 nA
+Current from the pad with VDD absent, worst    32.9 uA             326 nA
+Power-off checks                               10 of 12            12 of 12
+=============================================  ==================  ==================
+
+The channel and bank R_on are 1/gds from the headroom table and read a little low for both
+types. The nfets of the first release were narrower (4 against 5 um a channel), which accounts
+for part of the difference at ss_cold. The transmission gates take far less charge on a change
+across banks at tt and ss_cold (57 and 71 fC against 244 and 325 fC), which we did not probe
+further. With VDD absent they draw microamperes from every live node, which is why they were
+removed.
 
 Leakage and charge
 ------------------
@@ -252,57 +315,110 @@ at 0.75 V with the others at 0.3 V, each against the same read with every node e
 largest shift is 0.77 uV at ff_hot and 0.39 uV at fs_hot, and a few nanovolts at tt and ss_cold.
 
 Each node supplies charge when it is connected, to bring the bank bus (0.2 pF of wire and eight
-drains), the buffer's input and the pair's gate to its own level. The charge bench integrates
-the node's source current over the microsecond after each event, with the nodes visited at
-0.3 and 0.75 V so that every bus swings over the whole range.
+drains), the buffer's input and the pair's gate to its own level, and it must not be kicked by
+the buffer's power-up. The charge bench visits nodes at 0.3 and 0.75 V so that every bus swings
+over the whole range. For each event it integrates the node's source current from the event's
+start, and prints the peak of that running charge over the next microsecond, the net at its
+end, and the largest excursion of the node's pin, on the bus side of its 10 kohm. An integrator
+sizes a node's own capacitance from the peak. The project's charge row judges the peak at every
+corner against 500 fC.
 
-=========================================================  ========  ========  ========  ========
-Event, node                                                tt        ss_cold   ff_hot    fs_hot
-=========================================================  ========  ========  ========  ========
-Enable on a bank B node, 0.3 V, first after reset          +33 fC    +206 fC   +27 fC    +86 fC
-Change to a bank A node, 0.75 V, bus A never used          +177 fC   +262 fC   +167 fC   +190 fC
-Change within bank A to 0.3 V, new node                    -135 fC   -136 fC   -134 fC   -139 fC
-Change to bank B, 0.75 V, bus B last at 0.3 V              +131 fC   +132 fC   +132 fC   +137 fC
-Old node at each change, largest                           +2.3 fC   +2.3 fC   +2.5 fC   +2.6 fC
-Disable, node at 0.75 V                                    +13 fC    +6 fC     +17 fC    +7 fC
-Enable again on the bank B node, 0.3 V, bus B at 0.75 V    -146 fC   -140 fC   -149 fC   -143 fC
-=========================================================  ========  ========  ========  ========
+The table gives peak / net in fC, from the closing run. A positive charge leaves the node.
 
-A positive charge leaves the node. The largest is 262 fC, under the 1 pC that the project's
-charge row allows, and an integrator can size a node's own capacitance from these figures. A
-bus that has not been connected since power-up can sit well away from its nodes, which gives
-the largest figures, at ss_cold.
+========================================================  ==============  ==============  ==============  ==============
+Event, node                                               tt              ss_cold         ff_hot          fs_hot
+========================================================  ==============  ==============  ==============  ==============
+Enable on a bank B node, 0.3 V, first after power-on      -74 / -72       -153 / -62      +59 / -36       +106 / -3
+Change to bank A, 0.75 V, bus A never connected           +227 / +162     +252 / +192     +225 / +152     +269 / +208
+Old node at the change across banks                       +2 / +2         +2 / +2         +2 / +2         +3 / +3
+Change within bank A to 0.3 V, bus A at 0.75 V            -178 / -136     -170 / -137     -188 / -134     -186 / -140
+Old node at the change within bank A                      +2 / +2         +2 / +2         +3 / +3         +3 / +3
+Change to bank B, 0.75 V, bus B last at 0.3 V             +198 / +132     +193 / +132     +205 / +132     +206 / +138
+Old node at the change back to bank B                     +2 / +2         +2 / +2         +2 / +2         +2 / +2
+Disable, node at 0.75 V                                   +61 / +61       +43 / +43       +82 / +82       +67 / +67
+Enable on the bank B node, 0.3 V, 1 us after a disable    -190 / -190     -175 / -175     -208 / -208     -196 / -196
+Enable on the same node 60 ns after a disable             +71 / -52       +71 / -40       -61 / -61       -40 / -40
+========================================================  ==============  ==============  ==============  ==============
+
+The pin's largest excursion from its source in the same run:
+
+========================================================  ==============  ==============  ==============  ==============
+Event, node                                               tt              ss_cold         ff_hot          fs_hot
+========================================================  ==============  ==============  ==============  ==============
+Enable on a bank B node, 0.3 V, first after power-on      -144 mV         -249 mV         +173 mV         -192 mV
+Change to bank A, 0.75 V, bus A never connected           -558 mV         -655 mV         -524 mV         -574 mV
+Old node at the change across banks                       -177 mV         -154 mV         -187 mV         -129 mV
+Change within bank A to 0.3 V, bus A at 0.75 V            +418 mV         +394 mV         +423 mV         +392 mV
+Old node at the change within bank A                      -174 mV         -129 mV         -223 mV         -136 mV
+Change to bank B, 0.75 V, bus B last at 0.3 V             -437 mV         -431 mV         -439 mV         -422 mV
+Old node at the change back to bank B                     -177 mV         -154 mV         -187 mV         -129 mV
+Disable, node at 0.75 V                                   -188 mV         -118 mV         -235 mV         -132 mV
+Enable on the bank B node, 0.3 V, 1 us after a disable    +369 mV         +354 mV         +368 mV         +339 mV
+Enable on the same node 60 ns after a disable             +136 mV         -97 mV          +173 mV         +116 mV
+========================================================  ==============  ==============  ==============  ==============
+
+Before the soft power-up the row judged the net charge, which hid a kick at every enable.
+The same bench with the peak measures, run on commit 86854f1 at every corner with
+``signoff sim signoff/babt.toml charge``, gave these figures (peak / net in fC). Its first
+enable came 0.9 us after reset rather than after power-on, and it had no enable soon after a
+disable.
+
+========================================================  ==============  ==============  ==============  ==============
+Event, node                                               tt              ss_cold         ff_hot          fs_hot
+========================================================  ==============  ==============  ==============  ==============
+Enable on a bank B node, 0.3 V, first after reset         -554 / +34      +292 / +206     -717 / +27      -453 / +86
+Change to bank A, 0.75 V, bus A never connected           +243 / +177     +325 / +262     +240 / +168     +258 / +190
+Old node at the change across banks                       +2 / +2         +2 / +2         +2 / +2         +2 / +2
+Change within bank A to 0.3 V, bus A at 0.75 V            -178 / -135     -169 / -137     -187 / -134     -185 / -139
+Old node at the change within bank A                      +2 / +2         +2 / +2         +3 / +3         +3 / +3
+Change to bank B, 0.75 V, bus B last at 0.3 V             +197 / +132     +192 / +132     +205 / +132     +206 / +138
+Old node at the change back to bank B                     +2 / +2         +2 / +2         +2 / +2         +2 / +2
+Disable, node at 0.75 V                                   +13 / +13       +6 / +6         +17 / +17       +7 / +7
+Enable on the bank B node, 0.3 V, 1 us after a disable    -746 / -146     -488 / -140     -911 / -149     -710 / -143
+========================================================  ==============  ==============  ==============  ==============
+
+The largest peak is now 269 fC at fs_hot, a change across banks onto a bus that has not been
+connected since power-on. The enable after a disable peaks at its net, and no enable peaks above
+153 fC. The disable now gives 43 to 82 fC, against 6 to 17 fC before. The channel stays closed
+for one cycle while the bias parks, and we have not measured which part of that cycle moves the
+charge. The pin of a node that has been switched to a bus at the other end of the range swings
+by up to 0.66 V behind its 10 kohm, because the bus's charge is shared through it. A node that must not
+move by that much needs its own capacitance, sized from the peak.
 
 Bias at power-up
 ----------------
 
-In power-down vbp falls to 0 V with ibias, so at power-up every pfet that it drives starts
-fully on. For ten cycles (200 ns) after pd falls, the sequencer's boost shorts the bias filter
-resistor, so the reference diode drives vbp's 13 pF of gates directly. The supply bench prints
-the peak VDD current in the first microsecond after enable, the charge drawn in that
-microsecond above the active current, and the time for vbp to come within 5 mV of its final
-value. The first release's figures come from its netlists at commit 40e27ae with the same
-peak measure, the others from ``signoff sim signoff/babt.toml supply`` at every corner.
+In power-down vbp is parked at VDD, so every pfet that it drives starts off and turns on only as
+vbp falls. The reference side is cut from vbp meanwhile, because the die's 10 uA sink would
+otherwise draw its current from the park. When pd falls, vbp falls on the sink at about 2 V/us
+and the tail, the level-shift sources and the output stage come on gradually. For 50 cycles
+(1 us) the sequencer's boost shorts the bias filter resistor and feeds a few microamperes into
+vbn, so the replica sink and the cascodes are on before the tail conducts. The sink also empties
+the ibias line in power-down. The cut's gates follow pd through about 30 ns of RC, so the
+reference diode refills the line before vbp meets it. The benches run with 10 pF of line on
+ibias. A longer line should be checked with the charge bench before it is used.
+
+The supply bench prints the peak VDD current in the first microsecond after enable, the charge
+drawn in that microsecond above the active current, and the time for vbp to come within 5 mV of
+its final value. The figures before the change come from ``signoff sim signoff/babt.toml
+supply`` at every corner at commit 826c707, the others from the same command at commit
+239207c.
 
 =====================================================  ==========  ==========  ==========  ==========
 Figure                                                 tt          ss_cold     ff_hot      fs_hot
 =====================================================  ==========  ==========  ==========  ==========
-Peak VDD current, first release                        2.09 mA     2.74 mA     2.63 mA     1.41 mA
-Peak VDD current, no bypass                            1.70 mA     0.78 mA     2.65 mA     1.42 mA
-Peak VDD current, 200 ns bypass                        1.72 mA     0.80 mA     2.65 mA     1.43 mA
-Charge above active current, no bypass                 0.139 nC    0.024 nC    0.243 nC    0.143 nC
-Charge above active current, 200 ns bypass             0.046 nC    0.001 nC    0.099 nC    0.069 nC
-vbp within 5 mV, no bypass                             538 ns      345 ns      592 ns      628 ns
-vbp within 5 mV, 200 ns bypass                         227 ns      156 ns      351 ns      413 ns
+Peak VDD current, vbp from 0 V                         1.72 mA     0.80 mA     2.65 mA     1.43 mA
+Peak VDD current, soft power-up                        0.490 mA    0.382 mA    0.650 mA    0.360 mA
+Charge above active current, vbp from 0 V              0.046 nC    0.001 nC    0.099 nC    0.069 nC
+Charge above active current, soft power-up             -0.223 nC   -0.266 nC   -0.161 nC   -0.295 nC
+vbp within 5 mV, vbp from 0 V                          227 ns      156 ns      351 ns      413 ns
+vbp within 5 mV, soft power-up                         889 ns      967 ns      788 ns      1,738 ns
 =====================================================  ==========  ==========  ==========  ==========
 
-The peak comes a few nanoseconds after pd falls, while vbp is still near 0 V, so no bypass can
-lower it. We have not separated the causes of the first release's higher peaks at tt and
-ss_cold. The pfets of its output and channel switches, which this release removed, are the
-largest change at that edge. The bypass halves the
-charge of the surge and the settling time of vbp, but vbp does not settle in tens of
-nanoseconds: after the bypass the approach is set by the 10 uA reference diode's own gm into
-13 pF, not by the 12 kohm resistor. No row depends on it, and start-up is 0.42 us at worst.
+The peak used to come a few nanoseconds after pd fell, while vbp was still near 0 V. It now
+comes as the bias settles, and the charge in the first microsecond is below that of the active
+current, because the current ramps up. vbp takes longer to settle, since it falls from VDD on
+the 10 uA sink, but the tester waits for ready at 5 us and start-up stays within 1.44 us.
 
 Trim procedure
 --------------
@@ -323,10 +439,10 @@ lines in any order::
 
 which prints, for example, ``code = 9`` and ``fuse_word = 0b101001``.
 
-One DAC step is 0.61 to 0.64 mV at the pad at tt (0.58 to 0.68 mV over the corners). For
-seed 1 at tt, codes 0 and 31 read -9.92 and +9.47 mV from 0.6 V, and code 16 is chosen with
-0.04 mV left. Over the 20 seeds at every corner the chosen codes lie between 8 and 24, so
-every seed is reached with at least seven steps to spare at each end. The code is chosen at
+One DAC step is 0.61 to 0.64 mV at the pad at tt (0.59 to 0.68 mV over the corners). For
+seed 1 at tt, codes 0 and 31 read -12.37 and +7.14 mV from 0.6 V, and code 20 is chosen with
+0.22 mV left. Over the 20 seeds at every corner the chosen codes lie between 9 and 21, so
+every seed is reached with at least 9 steps to spare at each end. The code is chosen at
 25 C and 1.8 V and held over the corners, so drift of the correction with temperature and
 supply is part of the offset row.
 
@@ -359,15 +475,15 @@ Offset at code 16, block           +0.18 mV    -0.12 mV    +0.49 mV    +0.39 mV
 Gain error, model                  0.148 %     0.138 %     0.186 %     0.215 %
 Gain error, transistors            0.147 %     0.138 %     0.181 %     0.197 %
 Noise, model                       63.1 uV     51.3 uV     78.3 uV     76.3 uV
-Noise, transistors                 65.6 uV     53.4 uV     81.7 uV     80.9 uV
+Noise, transistors                 65.4 uV     53.3 uV     81.2 uV     80.4 uV
 =================================  ==========  ==========  ==========  ==========
 
 The transistor figures come from the extracted core in the whole path, without mismatch. The
 model's block runs leave out the mux, the bank switch and the output switch, and its noise
-reads 2.1 to 4.6 uV below the whole path's. With bit 4 handed to the core inverted (the
+reads 2.1 to 4.1 uV below the whole path's. With bit 4 handed to the core inverted (the
 planted fault ``msb_polarity``) every code reads as the code 16 away, and the model, which
 holds the design's direction, misses by 8.3 to 11.6 mV over the four corners (the fault check
-of the CI run at commit f430f94).
+of the closing run).
 
 .. image:: plots/offset_code.png
 
@@ -406,12 +522,12 @@ The drawn core (buffer and trim DAC) is 32,904 um2, 178 by 185 um, from
 ``signoff run signoff/babt_core.toml`` (``babt_core.area_um2``). Its three MIM capacitors
 (two bypass capacitors of 64 by 64 um and the Miller capacitor of 50 by 50 um) take a third
 of it. The bias, both mux banks, the bank switch, the output switch and the 26 level shifters
-are not drawn yet. Their schematics hold about 860 um2 of gates, resistors and the bias block's
-MIM capacitor (820 um2 by the same count for the first release), and at the core's ratio of
-drawn area to device area (2.3) they would add about 2,000 um2. This is an estimate and not a
-drawn figure, and a low one, because small devices need more room each for taps and wiring,
-and the two bank buses run from their nodes to the bank switch. The routed sequencer is
-9,680 um2 (98.39 by 98.39 um) from the flow bench. The bus then takes about 44,600 um2 in all,
-of which 42,600 um2 is drawn or routed.
+are not drawn yet. Their schematics hold about 1,970 um2 of gates, resistors and the bias
+block's MIM capacitors, of which the soft power-up's two RC delays take about 1,100 um2 (860 um2
+by the same count before it). At the core's ratio of drawn area to device area (2.3) they would
+add about 4,500 um2. This is an estimate and not a drawn figure, and a low one, because small
+devices need more room each for taps and wiring, and the two bank buses run from their nodes to
+the bank switch. The routed sequencer is 10,149 um2 (100.74 by 100.74 um) from the flow bench.
+The bus then takes about 47,600 um2 in all, of which 43,100 um2 is drawn or routed.
 
 .. image:: plots/babt_core_layout.png

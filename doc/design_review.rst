@@ -351,3 +351,138 @@ charge injection at a change within a bank (20 mV or less on the bus), and the n
 switches' effect on PSRR, gain error and offset. Not checked by the reviewer: the CI time, and
 vccd ramping without reset, which the datasheet now covers by requiring rst_n low while vccd
 ramps.
+
+Review of the second release
+----------------------------
+
+The second release was run on a clean clone and read as netlists, benches and waveforms. One
+reviewer read the circuits and benches and ran small decks of its own on the schematic core at
+tt and ff_hot. A second wrote its own self-checking bench of the sequencer from the datasheet
+alone. Figures in the last column come from the sign-off run of the closing CI run at commit
+43fe79e unless another run is named. In it the core is extracted and the other blocks are
+schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 10 30 31
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R13
+     - The charge row took the net charge over a microsecond, which hid the kick at enable. With
+       vbp at 0 V when pd fell, the tail started fully on and the pair's common source coupled
+       through the gate into the node: the enable after a disable peaked at -911 fC at ff_hot
+       against a net of -149 fC, and the pin behind its 10 kohm rose from 0.3 to 0.91 V
+     - breaks the node under test
+     - The charge bench prints the peak of the running charge, the net and the pin's excursion at
+       every event, and the charge row judges the peak at 500 fC. Power-up is soft: vbp is parked
+       at VDD behind a cut, vbn is fed during a 1 us boost, and the cut closes after the
+       reference line refills (P1 to P4 below, and the design failures)
+     - charge bench at every corner, peak and net per event in the datasheet: enable after a
+       disable -175 to -208 fC, every other enable 153 fC or less, worst event 269 fC (fs_hot, a
+       change across banks)
+   * - R14
+     - No bank change landed on a bus left at the far end of the range, or on a bus left idle
+     - costs an unmeasured settling case
+     - The settling bench adds channel 6 at 0.75 V onto bus A left at 0.3 V and idle for 2.2 us,
+       and channel 9 at 0.3 V onto bus B left at 0.75 V
+     - settling row at every corner: 134 to 181 ns
+   * - R15
+     - A reset while a channel was closed skipped the dead time, because reset cleared the gap
+       counter: channel 9 and bank B closed 3 ns after channel 1 and bank A opened
+     - breaks break-before-make on both levels
+     - Reset loads GAP_CYCLES into the dead-time counter, so the first channel and bank switch
+       after any reset close on the third edge after the release, at least 40 ns after the
+       switches opened
+     - sequencer bench, reset in every state and during boost with en on the other bank
+       (48 cases): 0 failures; the planted fault dead_time_zero gives 8,420 failures
+   * - R16
+     - A one-clock glitch on fuse_valid was read as a fuse read, and a blank word then kept the
+       die at mid-code until the next reset
+     - breaks the offset on a die
+     - The word is taken only on the fourth edge in a row that sees the synchronised fuse_valid
+       high (edge 6 from the first that samples it), and the datasheet says that fuse_valid must
+       be a level
+     - sequencer bench, glitches of one to three clocks before a good word and words that
+       change while fuse_valid is high: 0 failures; the planted fault
+       fuse_valid_unsynchronised gives 9,672 failures
+   * - R17
+     - The specification names a low-threshold transmission-gate multiplexer, and every switch is
+       an nfet_01v8_lvt alone, which the datasheet did not say
+     - costs the reader a reason
+     - The datasheet states the departure and its reason, with both switch types side by side
+     - one comparison run in a scratch copy with the first release's transmission gates put
+       back (commit e805e3c on the branch tg-compare, against 86854f1), command in the datasheet
+
+The three places where the datasheet and the RTL disagreed are settled in the datasheet. The
+channel stays closed with pd high for one cycle at each rise and fall of en, because that is
+the chosen order of power and switches. A trim_load after a refused fuse word leaves
+fuse_error high as the record of the failed read. The fuse word is taken on edge 6.
+
+Review of the soft power-up
+---------------------------
+
+The soft power-up was reviewed before it was built, by a reviewer given only the
+specification, the plan and the changed bias netlist. The reviewer worked the worst corners
+with about 40 small ngspice decks of its own, with stand-ins for the DAC, the switches and the
+sequencer. The change reviewed was the park, the cut between ibias and the filter, the feed
+into vbn and the 1 us boost, with the bypass still from ibias to vbp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 10 30 31
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - P1
+     - The bypass joined ibias to vbp beside the cut, so with pd and boost both high the die's
+       sink drew its 10 uA from VDD through the park: 10.7 uA at ff_hot, bias alone. Boost
+       outlasts a disable, and with vccd absent the shifters hold boost high
+     - breaks the power-down row in those states
+     - The bypass sits behind the cut, across the filter resistor only
+     - the reviewer's deck with the fix: 3.2 nA static and 0.089 uA after a disable during
+       boost. The sign-off supply bench reads power-down 4 us after boost has ended:
+       0.017 uA at ff_hot
+   * - P2
+     - After a long power-down at ss_cold the feed into vbn (2.3 uA there) came too late in the
+       reviewer's rig, and cs still rose to VDD: peak -748 fC against a net of -387 fC
+     - costs margin
+     - Not reproduced on the sign-off circuit, and we have not found which of the rig's
+       stand-ins makes the difference. The charge bench's first enable now follows power-on, so
+       the bus and the buffer have been powered down since VDD rose
+     - charge bench, first enable after power-on: -74 fC at tt, -153 fC at ss_cold, +59 fC at
+       ff_hot, +106 fC at fs_hot
+   * - P3
+     - The sink empties the ibias line in power-down, and the cut put that line straight onto
+       vbp at power-up. With 10 pF on the line vbp fell from 1.98 to 0.91 V within 10 ns at
+       ff_hot, and the peak reached -640 fC
+     - costs margin, depends on the line's capacitance
+     - The cut's gates follow pd through about 30 ns of RC, so the reference diode refills the
+       line before vbp meets it. The bench's reference now carries 10 pF of line
+     - charge bench with 10 pF on ibias: the enable after a disable peaks at -190, -175, -208
+       and -196 fC at tt, ss_cold, ff_hot and fs_hot
+   * - P4
+     - An enable 3 cycles after a disable found vbp at 0.775 V at ss_cold, because the park took
+       208 ns: peak -566 fC
+     - costs margin
+     - Park widened from W 1 to W 4
+     - charge bench, enable 60 ns after a disable with pd high for four cycles:
+       +71, +71, -61 and -40 fC at tt, ss_cold, ff_hot and fs_hot
+   * - P5
+     - A netlist comment still gave ten cycles of boost
+     - cosmetic
+     - Comment corrected
+     - read
+
+Checked by the reviewer with no fault found: the power-down current with boost low (3.8 nA at
+ff_hot, bias alone), start-up from a long power-down (1.12 to 1.60 us against 5 us), the first
+read at 1.51 us after en (1.6 mV at worst against 10 mV), the end of boost (6 fC at most), a
+power-up during boost, VDD absent with vccd up, and the cut switch's resistance, offset and
+noise (1.1 to 28 kohm, 1.8 uV on vbp, noise within 0.6 uV). Not checked by the reviewer: the
+extracted core, mismatch, the resistor corners and the rest of the bus's power-down current.

@@ -197,3 +197,39 @@ The nfet-only channel switch was first W 4. The review of that change found 1.78
 at fs, -40 C, 1.62 V, a pairing of the ranges that the sign-off corners leave out, and 2.12 kohm
 on one of 20 mismatch samples, above the 2 kohm target. The switch is now W 5, which gives
 1.26 kohm there in a single-device operating point. The crossing fs_cold joins the crossings table.
+
+Kick into the node at power-up
+------------------------------
+The first power-up order closed the channel one cycle before pd fell, with vbp at 0 V in
+power-down. The tail therefore started fully on, the pair's common source jumped, and the pair's
+gate pushed charge into the node and took it back. The charge bench then took only the net
+charge over a microsecond, which hid it. With the peak of the running charge read instead, the
+enable after a disable reached -911 fC at ff_hot, -746 fC at tt and -488 fC at ss_cold, against
+nets of -140 to -149 fC, and the first enable -717 fC at ff_hot against a net of +27 fC. The
+node's pin behind its 10 kohm rose from 0.3 V to 0.91 V at ff_hot (``signoff sim
+signoff/babt.toml charge`` at commit 86854f1, every corner, extracted core).
+
+We mended it in three steps, each run on the charge bench at ff_hot and ss_cold. The figures of
+the first two steps come from runs on netlists that were never committed, some with the bench
+shortened to the disable and the enable that follows.
+
+- vbp was parked at VDD in power-down, behind a cut from the reference side, so that every pfet
+  on vbp starts off. The first enable at ff_hot fell to -231 fC, but the enable after a disable
+  still reached -484 fC (ff_hot) and -502 fC (ss_cold). The tail now came on before the nfet
+  side. vbn is made by a 10 uA pfet from vbp into about 5 pF of gates, so the replica sink was
+  still off, the cascodes' gate floated, and cs, dinp and dfb rose to VDD as the tail turned on,
+  450 to 650 ns after pd fell at ss_cold.
+- A small pfet now feeds vbn during boost, and boost lasts 50 cycles (1 us) so that it spans
+  the fall of vbp. The replica sink and the cascodes are then on before the tail conducts, and
+  the enable after a disable peaked at -184 fC (ff_hot) and -167 fC (ss_cold), within a few
+  femtocoulombs of its net.
+- The review of that change (P1 to P5 in the design review) found that the bypass beside the
+  cut fed the sink from the park, and that a reference line of 10 pF, emptied by the sink in
+  power-down, pulled vbp down at once when the cut closed (-990 fC at ff_hot in our own run of
+  the shortened bench). The bypass now sits behind the cut, the cut's gates follow pd through
+  about 30 ns of RC so that the reference diode refills the line first, and the park is W 4 for
+  an enable soon after a disable. The bench's reference carries 10 pF of line.
+
+In the closing run at commit 43fe79e the enable after a disable peaks at -190, -175, -208 and
+-196 fC at tt, ss_cold, ff_hot and fs_hot, and no event's peak exceeds 269 fC (a change across
+banks at fs_hot).

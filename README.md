@@ -36,7 +36,7 @@ VDD is absent.
 ## Results
 
 The figures below come from `signoff run` on `signoff/babt.toml` (kind models) and
-`signoff/babt_core.toml` (kind analog) in the clean-clone CI run at commit 4fd3962, at tt,
+`signoff/babt_core.toml` (kind analog) in the clean-clone CI run at commit 43fe79e, at tt,
 ss_cold, ff_hot and fs_hot. Every row was met in both. In both runs the core (buffer and trim
 DAC) is its extraction from the drawn layout, and the bias, both mux banks, the bank switch,
 the output switch and the level shifters around it are schematics with estimated wire loads,
@@ -44,59 +44,66 @@ so the source column reads "extracted core". The mismatch rows use 20 fixed seed
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Offset after trim, 0.6 V, worst of 20 seeds | <= 3 mV | 0.322 mV | 0.815 mV | 0.776 mV | 0.577 mV | extracted core | met |
-| Settling to 1 mV after a switch, within and across banks | <= 500 ns | 159.5 ns | 134.4 ns | 181.5 ns | 192.1 ns | extracted core | met |
+| Offset after trim, 0.6 V, worst of 20 seeds | <= 3 mV | 0.295 mV | 0.779 mV | 1.080 mV | 0.468 mV | extracted core | met |
+| Settling to 1 mV after a switch, within and across banks | <= 500 ns | 155.0 ns | 134.3 ns | 176.5 ns | 180.6 ns | extracted core | met |
 | Gain error, 0.3 to 0.75 V | <= 1.0 % | 0.147 % | 0.138 % | 0.181 % | 0.197 % | extracted core | met |
 | -3 dB bandwidth, 12 pF, worst input | >= 10 MHz | 16.5 MHz | 17.8 MHz | 15.8 MHz | 12.5 MHz | extracted core | met |
-| Phase margin, 2 to 15 pF, worst load and input | >= 55 deg | 71.3 deg | 76.3 deg | 61.9 deg | 71.4 deg | extracted core | met |
-| PSRR at 10 kHz, worst input | >= 50 dB | 72.8 dB | 64.4 dB | 78.2 dB | 69.4 dB | extracted core | met |
-| VDD current, active | <= 0.8 mA | 0.396 mA | | | | extracted core | met (tt row) |
-| VDD current, power-down | <= 2 uA | | | 0.028 uA | | extracted core | met (ff_hot row) |
-| Function on bank A, typical corner | 10 of 10 | 10 | | | | extracted core | met |
+| Phase margin, 2 to 15 pF, worst load and input | >= 55 deg | 71.3 deg | 76.3 deg | 62.0 deg | 71.4 deg | extracted core | met |
+| PSRR at 10 kHz, worst input | >= 50 dB | 72.9 dB | 64.4 dB | 78.4 dB | 69.4 dB | extracted core | met |
+| VDD current, active | <= 0.8 mA | 0.396 mA |  |  |  | extracted core | met (tt row) |
+| VDD current, power-down | <= 2 uA |  |  | 0.017 uA |  | extracted core | met (ff_hot row) |
+| Function on bank A, typical corner | 10 of 10 | 10 |  |  |  | extracted core | met |
 | Function on bank A, every corner | 10 of 10 | 10 | 10 | 10 | 10 | extracted core | met |
 | Reads on bank B with the fused trim code | 8 of 8 | 8 | 8 | 8 | 8 | extracted core | met |
-| Start-up out of power-down, 0.3 V channel | <= 5 us | 0.314 us | 0.369 us | 0.244 us | 0.422 us | extracted core | met |
+| Start-up out of power-down, 0.3 V channel | <= 5 us | 1.033 us | 1.121 us | 0.877 us | 1.435 us | extracted core | met |
 | Power-off behaviour (project row) | 12 of 12 | 12 | 12 | 12 | 12 | extracted core | met |
-| Phase margin at 1.62 V, 15 pF (project row) | >= 55 deg | | | 61.1 deg | | extracted core | met (ff_hot row) |
-| Sequencer bench failures | 0 | 0 | | | | RTL | met |
-| Unknown outputs after reset | 0 | 0 | | | | RTL | met |
+| Phase margin at 1.62 V, 15 pF (project row) | >= 55 deg |  |  | 61.2 deg |  | extracted core | met (ff_hot row) |
+| Sequencer bench failures | 0 | 0 |  |  |  | RTL | met |
+| Unknown outputs after reset | 0 | 0 |  |  |  | RTL | met |
 | Pair VDS at 0.3 and 0.75 V (project row) | >= 3 kT/q | 5.11 | 6.48 | 3.94 | 4.78 | extracted core | met |
 | Leakage of the open switches, both banks (project row) | <= 100 uV | 0.001 uV | 0.000 uV | 0.770 uV | 0.393 uV | extracted core | met |
-| Charge from a node, worst event (project row) | <= 1000 fC | 177 fC | 262 fC | 167 fC | 190 fC | extracted core | met |
+| Peak charge from a node, worst event (project row) | <= 500 fC | 227 fC | 252 fC | 225 fC | 269 fC | extracted core | met |
 | Model against transistors, 32 codes | <= 1 mV | 0.015 mV | 0.012 mV | 0.029 mV | 0.023 mV | model and extracted core | met |
-| Sequencer setup slack, slow and fast, 5 % derate | >= 0 ns | 10.84 ns | | | | routed sequencer | met |
-| Sequencer hold slack, slow and fast, 5 % derate | >= 0 ns | 0.122 ns | | | | routed sequencer | met |
-| Sequencer routing and antenna violations | 0 | 0 | | | | routed sequencer | met |
-| Gain error at tt (stretch) | <= 0.4 % | 0.147 % | | | | extracted core | met |
-| Input-referred noise (stretch), with the source | <= 200 uV | 65.6 uV | 53.4 uV | 81.7 uV | 80.9 uV | extracted core | met |
+| Sequencer setup slack, slow and fast, 5 % derate | >= 0 ns | 11.25 ns |  |  |  | routed sequencer | met |
+| Sequencer hold slack, slow and fast, 5 % derate | >= 0 ns | 0.140 ns |  |  |  | routed sequencer | met |
+| Sequencer routing and antenna violations | 0 | 0 |  |  |  | routed sequencer | met |
+| Gain error at tt (stretch) | <= 0.4 % | 0.147 % |  |  |  | extracted core | met |
+| Input-referred noise (stretch), with the source | <= 200 uV | 65.4 uV | 53.3 uV | 81.2 uV | 80.4 uV | extracted core | met |
 
 The stretch noise row holds the total with the 10 kohm source's own noise. The buffer
-alone gives 51.4 uV at tt and 66.8 uV at ff_hot, the source 40.8 and 47.0 uV.
+alone gives 51.1 uV at tt and 66.2 uV at ff_hot.
 
 The drawn core is 32,904 um2 (`babt_core.area_um2`), with zero DRC errors in KLayout and
-Magic and an LVS match. The trim range covers every seed with codes 8 to 24 of 0 to 31, and
-the step is 0.58 to 0.68 mV. The untrimmed offset at tt (code 16) has a mean of +0.04 mV and
-a sigma of 2.33 mV over the 20 seeds. The bandwidth at fs_hot fell from 14.6 MHz on eight
-channels to 12.5 MHz, because the input also sees the bank switch and a bank bus.
+Magic and an LVS match. The trim range covers every seed with codes 9 to 21 of 0 to 31, and
+the step is 0.59 to 0.68 mV. The untrimmed offset at tt (code 16) has a mean of -0.07 mV and a sigma of 1.89 mV over
+the 20 seeds. The soft power-up added devices ahead of the core in the netlist, which moves the
+seeded mismatch draws, so each seed is another die than in the earlier release (the nominal
+trim reading at tt is unchanged to the microvolt).
 
-Every signal switch is an nfet_01v8_lvt alone, so the bus needs no supply order: with VDD at
-0 V and the nodes live at 0.3 and 0.75 V, no node draws more than 0.06 nA. The sequencer reads
-the trim code from the die's fuse word (odd parity, fuse_valid through two flops), or takes it
-from the tester by trim_load, and says which with trim_valid, trim_override and fuse_error.
-`doc/datasheet.rst` gives the charge figures of every event, the peak supply current after
-enable and the bias bypass's effect.
+Power-up leaves the node under test alone. In power-down vbp is parked at VDD behind a cut from
+the reference, and for 1 us after power-up the sequencer's boost feeds vbn and bypasses the
+bias filter, so the tail turns on only after the nfet side. The charge bench reads the peak of
+the running charge at every event, and the enable after a disable now peaks at -175 to -208 fC
+(-488 to -911 fC before), within a few femtocoulombs of its net. The worst event is a change across banks onto a bus never connected since power-on, 269 fC at fs_hot,
+and the peak VDD current in the first microsecond fell from 1.72 to 0.48 mA at tt.
+`doc/datasheet.rst` gives the peak, net and pin excursion of every event before and after.
+
+Every signal switch is an nfet_01v8_lvt alone, a departure from the specification's
+low-threshold transmission-gate multiplexer, so the bus needs no supply order: with VDD at 0 V
+and the nodes live at 0.3 and 0.75 V, no node draws more than 0.06 nA, against 3 to 16 uA with
+the first release's transmission gates put back in a comparison run. The sequencer reads the
+trim code from the die's fuse word (odd parity, fuse_valid through two flops and held high for
+four clocks), or takes it from the tester by trim_load, and says which with trim_valid,
+trim_override and fuse_error. Reset loads the dead time, so break-before-make holds across a
+reset.
 
 Six planted faults in `signoff/babt.toml`: a Miller capacitor typed a tenth of its size (phase
 margin), a replica resistor at a tenth of its length (pair VDS), bit 4 of the trim code handed
 to the core inverted (model against transistors), a sequencer that keeps the old channel
-closed through the dead time and one that reads the fuse word without its synchroniser
-(sequencer bench), and bank B's switch wired to bank A's select (leakage). The core's
-configuration plants a short in the layout, which LVS catches. In the run at 4fd3962 the
-trim-polarity patch no longer applied to the rewritten top cell, so that fault was not tried and
-the fault check failed. The patch was rewritten at 758edcd, and the CI run at f430f94 caught all
-six faults and the layout short, with both configurations at SIGNOFF PASS and the same figures
-as above. The bank-select fault moves the leakage figure to 4.5 mV at ff_hot but only to 11 uV
-at ss_cold, so three corners of four catch it.
+closed through the dead time and one that reads the fuse word without its synchroniser and
+filter (sequencer bench), and bank B's switch wired to bank A's select (leakage). The core's
+configuration plants a short in the layout, which LVS catches. The closing run caught all six
+and the short. The sequencer faults give 8,420 and 9,672 failures, the Miller capacitor a phase margin of -2.66 deg, the replica a pair VDS of 0.91 kT/q at ss_cold, the trim polarity 11.6 mV against the model, and the bank select 4.53 mV of leakage at ff_hot, which three corners of four catch.
 
 `signoff/pending`, which CI prints, holds the blocks still to be drawn and the core's mirror,
 which is redrawn with them.
@@ -105,7 +112,7 @@ which is redrawn with them.
 
 | Block | Ports | Job |
 |---|---|---|
-| babt_bias | vdd vss ibias pd pd_b boost boost_b vbn vbp vbpc | Mirror chain from the 10 uA reference sunk at ibias, with its own header and a filter bypass for the first 200 ns after power-up |
+| babt_bias | vdd vss ibias pd pd_b boost boost_b vbn vbp vbpc | Mirror chain from the 10 uA reference sunk at ibias, with its own header, vbp parked at VDD in power-down behind a cut, and a filter bypass and a feed into vbn for the first 1 us after power-up |
 | babt_buffer | vdd vss inp fb out ia ib vbn vbp pd | Two-stage Miller amplifier with bootstrapped input cascodes and a header for each stage |
 | babt_trimdac | vdd vss t[4:0] t_b[4:0] ia ib vbp vbpc pd | Five binary-weighted current bits, each steered to ia or ib |
 | babt_core | vdd vss inp fb out vbn vbp vbpc pd t[4:0] t_b[4:0] | Buffer and trim DAC, the drawn core |
@@ -127,9 +134,10 @@ Two commands set up and run everything on a fresh machine, from the project's ro
   channel's read on bank A (`readN_pad` against `readN_want`) and on bank B
   (`bank_b_readN_pad`), the trim code that the fuse word loaded, and each pad release.
 - `make test` is what CI runs: pytest, then `signoff run` whole on each configuration in
-  `signoff/` (`babt.toml` and `babt_core.toml`), then `signoff/pending`. On a clean clone
-  of commit f430f94 with an empty HOME the whole of `.ci/run` took 29 min 58 s on 8 cores
-  (171 CPU minutes), with 338 pytest cases passed and both configurations at SIGNOFF PASS.
+  `signoff/` (`babt.toml` and `babt_core.toml`) on three quarters of the cores, then
+  `signoff/pending`. On a clean clone of commit 43fe79e with an empty HOME the whole of
+  `.ci/run` took 21 min 13 s on 8 cores (109 CPU minutes), with 346 pytest cases passed and
+  both configurations at SIGNOFF PASS.
 
 Other targets: `make flow` (the sequencer through the stock OpenROAD flow, results in
 `build/flow`), `make yield` (1,000 dies through the model, table in `doc/yield.rst`, run by
