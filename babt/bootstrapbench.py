@@ -5,8 +5,8 @@ from babt.gmid import BOLTZMANN_OVER_Q
 from babt.kit import KitError
 from babt.modelbench import definitions_of
 from babt.ngspice import NgspiceError, Session
-from babt.trimbench import (BenchError, check_sources_alone, corner_from_environment, deck, evaluate, parameter_sources,
-                            read_deck)
+from babt.trimbench import (BenchError, alter_sources, check_sources_alone, corner_from_environment, deck,
+                            parameter_sources, read_deck)
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "bootstrap.spice"
@@ -43,9 +43,7 @@ def main():
                 sources = parameter_sources(lines)
                 check_sources_alone(lines, ["vin"])
                 for vin in LEVELS:
-                    values = corner["supplies"] | {"vin": vin}
-                    for source, expression in sources.items():
-                        spice.command(f"alter {source} dc={evaluate(expression, values):.12g}")
+                    alter_sources(spice, sources, corner["supplies"] | {"vin": vin})
                     spice.command("op")
                     readings[vin] = pair_vds({node: spice.value(f"v({node})") for node in nodes}, prefix)
             finally:

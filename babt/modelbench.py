@@ -11,7 +11,7 @@ from babt import measure, model
 from babt.kit import KitError
 from babt.model import BITS, CODES, REFERENCE_CODE, ModelError
 from babt.ngspice import NgspiceError, Session
-from babt.trimbench import (BenchError, TrimBench, check_sources_alone, corner_from_environment, deck, evaluate,
+from babt.trimbench import (BenchError, TrimBench, alter_sources, check_sources_alone, corner_from_environment, deck,
                             parameter_sources, read_deck)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -169,8 +169,7 @@ class Block:
     def operate(self, values):
         """An operating point from scratch with the sources altered to the values, as a fresh load would give."""
         self.values |= values
-        for source, expression in self.sources.items():
-            self.spice.command(f"alter {source} dc={evaluate(expression, self.values):.12g}")
+        alter_sources(self.spice, self.sources, self.values)
         self.spice.command("op")
 
     def code_values(self, code):

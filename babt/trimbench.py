@@ -277,6 +277,12 @@ def evaluate(expression, values):
         raise BenchError(f"{{{expression}}}: {error}") from None
 
 
+def alter_sources(spice, sources, values):
+    """Set each parameter source {source: expression} to its expression's value under values."""
+    for source, expression in sources.items():
+        spice.command(f"alter {source} dc={evaluate(expression, values):.12g}")
+
+
 class TrimBench:
     """The fixture loaded once. Each operating point alters the sources of the code and the supplies and sets
     the temperature, so the mismatch sample is drawn once and every point is checked for what it asked."""
@@ -310,8 +316,7 @@ class TrimBench:
         if not 0 <= code < CODES:
             raise BenchError(f"code {code} is outside 0 .. {CODES - 1}")
         values = {f"code{bit}": code >> bit & 1 for bit in range(BITS)} | supplies
-        for source, expression in self.sources.items():
-            self.spice.command(f"alter {source} dc={evaluate(expression, values):.12g}")
+        alter_sources(self.spice, self.sources, values)
         self.spice.command(f"option temp={temp:.10g}")
         printed = self.spice.command("op")
         self.points += 1
