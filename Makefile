@@ -45,7 +45,7 @@ analog/babt_trimdac.spice: analog/babt_trimdac.py
 # the core as one flat cell, sized from the netlists when it is drawn
 layout: build/layout/babt_core.gds
 
-build/layout/babt_core.gds: layout/babt_core.py analog/babt_buffer.spice analog/babt_trimdac.spice build/.setup
+build/layout/babt_core.gds: layout/babt_core.py layout/draw.py analog/babt_buffer.spice analog/babt_trimdac.spice build/.setup
 	$(PYTHON) layout/babt_core.py
 
 layout-plot: doc/plots/babt_core_layout.png
