@@ -42,11 +42,16 @@ analog/babt_trimdac.spice: analog/babt_trimdac.py
 	$(PYTHON) analog/babt_trimdac.py
 
 # LAYOUT
-# the core as one flat cell, sized from the netlists when it is drawn
-layout: build/layout/babt_core.gds
+# every block as one flat cell, sized from its netlist when it is drawn
+BLOCKS := babt_core $(filter-out babt_core,$(basename $(notdir $(wildcard layout/babt_*.py))))
+
+layout: $(BLOCKS:%=build/layout/%.gds)
 
 build/layout/babt_core.gds: layout/babt_core.py layout/draw.py analog/babt_buffer.spice analog/babt_trimdac.spice build/.setup
 	$(PYTHON) layout/babt_core.py
+
+build/layout/%.gds: layout/%.py layout/draw.py analog/%.spice build/.setup
+	$(PYTHON) layout/$*.py
 
 layout-plot: doc/plots/babt_core_layout.png
 
