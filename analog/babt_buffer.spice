@@ -25,8 +25,9 @@ xsink y vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=25 as=25 pd=110 p
 
 * MIRROR
 * 38 uA (pair, level shift and half the DAC) at 0.21 uA/um; gates on g, a level shift above ia
-xmfb ia g vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 nf=9 ad=45 as=45 pd=198 ps=198
-xmin ib g vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 nf=9 ad=45 as=45 pd=198 ps=198
+* eight fingers each, so that the two halves interleave ABBA BAAB about one centroid
+xmfb ia g vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 nf=8 ad=45 as=45 pd=198 ps=198
+xmin ib g vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 nf=8 ad=45 as=45 pd=198 ps=198
 
 * LEVEL SHIFTS
 * Ils of about 4 uA, each source 80 um2 because the two sources' mismatch is a trimmed offset

@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from draw import (BUS, BUS_PITCH, DEVICES, LANES, MET2, MET3, MET4, NWELL, SD, WIRE, begin, check_wiring, common_centroid,
+from draw import (BUS, BUS_PITCH, DEVICES, LANES, MET2, MET3, MET4, NWELL, PIN_TEXT, SD, WIRE, Bus, begin, check_wiring, common_centroid,
                   finish, label, lanes, metal, mim, mos, rect, resistor, riser, snap, split, track, width_of)
 
 # PLACEMENT
@@ -10,8 +10,12 @@ NETLISTS = [ROOT / "analog/babt_buffer.spice", ROOT / "analog/babt_trimdac.spice
 TARGET = ROOT / "build/layout/babt_core.gds"
 BITS = 5
 SAME, APART = 1.0, 2.6  # gaps between rows that share a well (or the substrate), and between wells of other nets
-SPINES = ["ia", "ib", "cs", "rr", "out", "pd", "g", "g5", "vbp", "vdd", "vss"]  # met3 down the left side, joining a net's lanes
+# Met3 spines down the left side join a net's lanes. A port's spine goes on to the bottom edge, where it is the pin.
+PINS = ["vss", "vdd", "vbn", "vbp", "vbpc", "pd", "inp", "fb", "out", *(f"t{bit}" for bit in range(BITS)),
+        *(f"t_b{bit}" for bit in range(BITS))]
+SPINES = [*PINS, "ia", "ib", "cs", "rr", "g", "g5"]
 LEFT = snap(1.0 + len(SPINES) * 0.8 + 2.0)  # where rows and passives start
+BOTTOM = 0.8  # the bottom plates' edge
 WIRED = {  # nodes as the netlists have them: drain gate source body, resistor ends and body, top and bottom plate
     "xhd1": "vdd1 pd vdd vdd", "xtail": "cs vbp vdd1 vdd", "xpin": "dinp inp cs cs", "xpfb": "dfb fb cs cs",
     "xcin": "ib y dinp dinp", "xcfb": "ia y dfb dfb", "xdrep": "y y rr rr", "xsink": "y vbn vss vss",
@@ -53,14 +57,17 @@ def dac(x, bottom, lane):
     for bit, row in enumerate(switches):
         label(f"t{bit}", row.below[f"t{bit}"])
         label(f"t_b{bit}", row.below[f"t_b{bit}"])
+        row.tie(f"t_b{bit}", 0.0, lane[f"t_b{bit}"])
+        row.tie(f"t{bit}", row.right - row.box[0], lane[f"t{bit}"])
 
     # CASCODES AND HEADER
     y = level(max(row.top for row in switches), 1)
     cascodes = [mos(starts[bit], y, split(f"xk{bit}")[0], f"s{bit}", "vdd") for bit in range(BITS)]
     for bit, row in enumerate(cascodes):
         riser(f"s{bit}", starts[bit] + 1.0, row.above[f"s{bit}"], switches[bit].above[f"s{bit}"])
-    gate = track(MET2, "vbpc", cascodes[0].below["vbpc"].box[0], cascodes[-1].below["vbpc"].box[2], cascodes[0].below["vbpc"].y)
+    gate = track(MET2, "vbpc", cascodes[0].below["vbpc"].box[0], end + 2.2, cascodes[0].below["vbpc"].y)
     label("vbpc", gate)
+    riser("vbpc", end + 2.0, gate, lane["vbpc"])
     cascode_taps = track(MET2, "vdd", cascodes[0].taps[0].box[0], end + 1.6, cascodes[0].taps[0].y)
     riser("vdd", end + 1.2, lane["vdd"], switch_taps, cascode_taps)
     header = mos(x + 1.0, y, split("xhd")[0], "vdd", "vdd", reach=0.6)
@@ -123,7 +130,7 @@ def main():
         x, top = snap(outer[2] + 3), max(top, outer[3])
 
     # The lanes keep 2 um from the capacitors, so every met3 but their own stays 1.34 um from a top plate.
-    low, top = lanes(top + 2.0, ["cz", "out", "ia", "ib", "cs", "rr", "g", "g5", "pd", "vss"])
+    low, top = lanes(top + 2.0, ["cz", "out", "ia", "ib", "cs", "rr", "g", "g5", "pd", "vss", "vbn"])
     for plate, bottom in plates:
         join_plates(plate, bottom, low)
     # Each net keeps one track through the whole column, because a lower row's risers pass the rows above.
@@ -142,8 +149,7 @@ def main():
     # The clamps flank the mirror, and the drivers sit nearest the Miller capacitor.
     y = level(top, 2)
     offib = mos(LEFT, y, split("xoffib")[0], "vss", "vss", reach=1.0)
-    count = round(DEVICES["xmfb"].size.get("nf", 1))
-    fingers, start = common_centroid("xmfb", "xmin", dummies=count % 2 == 0)
+    fingers, start = common_centroid("xmfb", "xmin")
     mirror = mos(offib.right + 2.2, y, fingers, start, "vss", above=["vss", "ia", "ib"], below=["g"])
     offia = mos(mirror.right + 2.2, y, split("xoffia")[0], "vss", "vss", reach=1.0)
     sink = mos(offia.right + 2.2, y, split("xsink")[0], "vss", "vss")
@@ -151,8 +157,9 @@ def main():
     for fingers in split("xdrv", 2):
         drive.append(mos((drive[-1] if drive else sink).right + SAME, y, fingers, "vss", "vss"))
     label("vbn", sink.below["vbn"])
+    sink.tie("vbn", 2.2, low["vbn"])
 
-    middle, top = lanes(max(row.top for row in [offib, mirror, offia, sink, *drive]) + 0.3, ["vss", "ia", "ib", "out", "y"])
+    middle, top = lanes(max(row.top for row in [offib, mirror, offia, sink, *drive]) + 0.3, ["vss", "ia", "ib", "out", "y", "inp", "fb"])
     ports.append(("vss", middle["vss"]))
     for row, net in ((offib, "ib"), (offia, "ia")):
         row.tie("vss", -0.6, middle["vss"])
@@ -183,12 +190,15 @@ def main():
     cascode_fb.tie("dfb", 0.2)
     label("inp", pair.below["inp"])
     label("fb", pair.below["fb"])
+    pair.tie("inp", 1.2, middle["inp"])
+    pair.tie("fb", 2.2, middle["fb"])
 
     # The Miller capacitor fills the corner beside the two bands, over the lanes that it joins.
     miller = mim(snap(max(row.right for row in [*drive, replica]) + 3.0), miller_y, "xcc")
     join_plates(*miller, low)
     top = max([row.top for row in [cascode_in, pair, cascode_fb, replica]] + [miller[1].box[3] + 1.8])
-    upper, top = lanes(top + 0.3, ["ia", "ib", "cs", "rr", "vdd", "vbp", "pd"])
+    upper, top = lanes(top + 0.3, ["ia", "ib", "cs", "rr", "vdd", "vbp", "pd", "vbpc", *(f"t{bit}" for bit in range(BITS)),
+                                   *(f"t_b{bit}" for bit in range(BITS))])
     pair.tie("cs", 0.2, upper["cs"])
     cascode_in.tie("ib", 1.2, upper["ib"])
     cascode_in.tie("y", 2.2, middle["y"])
@@ -239,8 +249,13 @@ def main():
     # SPINES AND DAC
     # The DAC sits beside both supply bands, its switches just above the lanes that carry ia and ib.
     for n, net in enumerate(SPINES):
-        riser(net, 1.0 + n * 0.8, *[lane for lane in LANES if lane.net == net])
-    dac(snap(max(row.right for row in [*drive, replica, sources, *loads]) + 3.0), upper["pd"].box[3] + 0.5, upper)
+        x = 1.0 + n * 0.8
+        ends = [lane for lane in LANES if lane.net == net]
+        if net in PINS:
+            ends.append(Bus(net, (x - WIRE / 2, BOTTOM, x + WIRE / 2, BOTTOM)))
+            label(net, Bus(net, (x - WIRE / 2, BOTTOM, x + WIRE / 2, BOTTOM + 1.2)), PIN_TEXT)
+        riser(net, x, *ends)
+    dac(snap(max(row.right for row in [*drive, replica, sources, *loads]) + 3.0), max(lane.box[3] for lane in upper.values()) + 0.5, upper)
 
     for lane in LANES:
         if lane.landings:
