@@ -1,6 +1,9 @@
 .subckt babt_bias vdd vss ibias pd pd_b boost boost_b vbn vbp vbpc
 
-xhd vddb pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=2 ad=5 as=5 pd=24 ps=24
+* HEADER
+* wide enough that its drop stays near the core's own headers' 2 mV; at W 20 it dropped 10 mV, and
+* every pfet mirrored from vbp ran about 20 % above the reference
+xhd vddb pd vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.35 nf=12 ad=30 as=30 pd=132 ps=132
 
 * REFERENCE
 * 10 uA diode at 0.25 uA/um, L 1
@@ -41,13 +44,13 @@ xbvn vbn boost_b vddb vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 * NFET BIAS
 * no cascodes in the chain from ibias to vbpc, so the bias cannot lock up at power-up
 xp2 vbn vbp vddb vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=10 as=10 pd=48 ps=48
-* weak inversion, matches the replica sink
-xn2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=25 as=25 pd=110 ps=110
+* weak inversion, matches the replica sink; eight fingers, so that xn2 and xn3 share a centroid
+xn2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=8 ad=25 as=25 pd=110 ps=110
 
 * CASCODE GATE
 * quarter width at L 4 puts vbpc about 0.25 V below vbp, enough for the reference's VSD(sat)
 xp3 vbpc vbpc vddb vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=21 ps=21
-xn3 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=25 as=25 pd=110 ps=110
+xn3 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=8 ad=25 as=25 pd=110 ps=110
 
 * POWER-DOWN
 xoffpc vbpc pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
