@@ -7,7 +7,7 @@ PIP_INSTALL = PIP_CACHE_DIR=$(CURDIR)/build/pip-cache $(PYTHON) -m pip install -
 
 .PHONY: all setup rtl rtl-bench flow dac layout layout-plot gmid sim test headroom crossings yield plots clean
 
-all: setup rtl dac layout build/rtl/tb_babt_seq.vvp
+all: setup rtl dac layout build/rtl/tb_babt_seq.vvp build/rtl/babt_bus.vvp
 
 # PYTHON PACKAGES
 setup: build/.setup
@@ -31,6 +31,11 @@ rtl-bench: build/rtl/tb_babt_seq.vvp
 flow:
 	flow/run.sh
 
+# the macro's pin view, compiled with the sequencer as the die joins them
+build/rtl/babt_bus.vvp: rtl/babt_bus.sv rtl/babt_top.v rtl/babt_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -s babt_bus -o $@ rtl/babt_bus.sv rtl/babt_top.v rtl/babt_seq.sv
+
 build/rtl/tb_babt_seq.vvp: rtl/tb_babt_seq.sv rtl/babt_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s tb_babt_seq -o $@ rtl/tb_babt_seq.sv rtl/babt_seq.sv
@@ -42,10 +47,17 @@ analog/babt_trimdac.spice: analog/babt_trimdac.py
 	$(PYTHON) analog/babt_trimdac.py
 
 # LAYOUT
-# every block as one flat cell, sized from its netlist when it is drawn
-BLOCKS := babt_core $(filter-out babt_core,$(basename $(notdir $(wildcard layout/babt_*.py))))
+# every block as one flat cell, sized from its netlist when it is drawn, and the macro that joins them
+BLOCKS := babt_core $(filter-out babt_core babt_top,$(basename $(notdir $(wildcard layout/babt_*.py))))
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BLOCKS:%=build/layout/%.gds)
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/babt_top.gds build/layout/babt_top.lef
+
+build/layout/babt_top.gds: $(BLOCKS:%=build/layout/%.gds)
+
+build/layout/babt_top.lef: layout/babt_top_lef.tcl build/layout/babt_top.gds
+	$(MAGIC) layout/babt_top_lef.tcl > build/layout/babt_top_lef.log 2>&1 || { cat build/layout/babt_top_lef.log; exit 1; }
+	test -s $@
 
 build/layout/babt_core.gds: layout/babt_core.py layout/draw.py analog/babt_buffer.spice analog/babt_trimdac.spice build/.setup
 	$(PYTHON) layout/babt_core.py
@@ -53,10 +65,10 @@ build/layout/babt_core.gds: layout/babt_core.py layout/draw.py analog/babt_buffe
 build/layout/%.gds: layout/%.py layout/draw.py analog/%.spice build/.setup
 	$(PYTHON) layout/$*.py
 
-layout-plot: doc/plots/babt_core_layout.png
+layout-plot: doc/plots/babt_core_layout.png doc/plots/babt_top_layout.png
 
-doc/plots/babt_core_layout.png: layout/plot.py build/layout/babt_core.gds
-	$(PYTHON) layout/plot.py
+doc/plots/%_layout.png: layout/plot.py build/layout/%.gds
+	$(PYTHON) layout/plot.py $*
 
 # GM/ID TABLES
 gmid:
