@@ -2,7 +2,7 @@
 
 * BANK SWITCHES
 * nfet_01v8_lvt alone: with VDD absent its gate sits at 0 V, and no live node can forward-bias a
-* junction. W 8 adds at most 0.7 kohm to the channel's at 0.75 V.
+* junction. W 8 adds at most 0.8 kohm to the channel's at 0.75 V.
 xna bus_a sel_a inp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16
 xnb bus_b sel_b inp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16
 
@@ -12,10 +12,5 @@ xnb bus_b sel_b inp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2
 * A dummy of half the switch's width, on the complement, takes that charge back.
 xda inp sel_a_b inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdb inp sel_b_b inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* each bank bus runs from its bank's row to this switch, 0.2 pF with the row's own 40 fF
-cw1 bus_a vss 160f
-cw2 bus_b vss 160f
-cw3 inp vss 20f
 
 .ends

@@ -12,7 +12,4 @@ xn5 ch5 en5 bus vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10
 xn6 ch6 en6 bus vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xn7 ch7 en7 bus vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* the bus runs past eight switches along the row
-cw1 bus vss 40f
-
 .ends

@@ -426,3 +426,38 @@ def finish(target, script):
     library = gdstk.Library()
     library.add(cell)
     library.write_gds(target)
+
+
+# EDGE PINS
+# The mux banks and the bank switch meet on one met2 track, this far above each cell's bottom edge.
+BANK_BUS = 9.6
+
+
+def pin(name, x, edge, bus, width=WIRE):
+    """A met3 stub from a top or bottom edge of the cell to a bus, labelled as the port name"""
+    x = snap(x)
+    if not bus.box[0] + width / 2 - 1e-6 <= x <= bus.box[2] - width / 2 + 1e-6:
+        raise ValueError(f"the {name} pin at x {x} misses the {bus.net} bus at {bus.box}")
+    low, high = (edge, bus.box[3]) if edge < bus.y else (bus.box[1], edge)
+    if high - low < 1.2:
+        raise ValueError(f"the {name} pin is {high - low:.3f} um long, under the 1.2 um that the macro needs")
+    stub = metal(MET3, bus.net, x - width / 2, low, x + width / 2, high)
+    label(name, stub, PIN_TEXT)
+    return stub
+
+
+# SHORT GATES
+# Fingers under 0.27 um long get a poly pad of 0.27 um and an li pad of 0.33 um at their gate contacts, which
+# at the usual 0.29 um of diffusion between gates are too close for poly.2 and li.3. Such rows are drawn with
+# 0.35 um there instead. mos reads SD when it is called, so the wider value holds for that one call.
+SHORT_SD = 0.35
+
+
+def short_mos(*args, **kwargs):
+    """mos for fingers under 0.27 um long"""
+    global SD
+    usual, SD = SD, SHORT_SD
+    try:
+        return mos(*args, **kwargs)
+    finally:
+        SD = usual
