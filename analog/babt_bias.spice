@@ -56,9 +56,4 @@ xn3 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=8 ad=25 as=25 pd=110 p
 xoffpc vbpc pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-cw1 vbp vss 50f
-cw2 vbn vss 50f
-cw3 vbpc vss 50f
-cw4 ibias_sw vss 10f
-
 .ends
