@@ -16,6 +16,7 @@ GAP = 2.0  # between blocks, and between the channel and what it serves
 SHIFT_GAP = 1.5  # between shifters, whose rails the macro joins
 POWER = 2.0  # vdd and vss straps along the channel
 MARGIN = 4.0  # left of both rows, where the rails meet the straps
+BOUNDARY = (235, 4)  # the abstract's outline, which Magic's LEF takes as its size
 BLOCK_ORDER = ["xmux_a", "xbank", "xmux_b", "xsw", "xbias", "xcore"]  # left to right above the channel
 SHIFTER_ORDER = [*(f"xls_ch{n}" for n in range(8)), "xls_bank_a", "xls_bank_b", *(f"xls_ch{n}" for n in range(15, 7, -1)),
                  "xls_oe", "xls_pd", "xls_boost", *(f"xls_t{bit}" for bit in range(5))]
@@ -214,7 +215,6 @@ def main():
                 side = snap(placed[name].box[0] - GAP / 2)
                 over = track(MET2, "pad", side - 0.4, wire.box[2], snap(box[3] + 1.5), width=0.6)
                 riser("pad", side, over, channel["pad"])
-                riser("pad", wire.x, over)
 
     # BOTTOM PINS
     for name, block in shifters.items():
@@ -235,6 +235,8 @@ def main():
         sys.exit(f"babt_top.py brings no pin out for {', '.join(missing)}")
     for net, box, layer in ports:
         draw.label(net, Bus(net, box), layer)
+    (left, bottom), (right, top) = draw.cell.bounding_box()
+    draw.rect(BOUNDARY, left, bottom, right, top)
 
 
 if __name__ == "__main__":

@@ -32,6 +32,7 @@ def main(name="babt_core", width=900, root=ROOT):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(str(source), True)
+    view.clear_layers()
     for name, source, colour, hatched in LAYERS:
         layer = lay.LayerProperties()
         layer.source, layer.name = source, name
