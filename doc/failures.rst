@@ -233,3 +233,30 @@ shortened to the disable and the enable that follows.
 In the closing run at commit 43fe79e the enable after a disable peaks at -190, -175, -208 and
 -196 fC at tt, ss_cold, ff_hot and fs_hot, and no event's peak exceeds 269 fC (a change across
 banks at fs_hot).
+
+Bias currents 20 % above the reference
+--------------------------------------
+The bias block's own bench (a replica pfet W 40, L 1 on vbp and a replica nfet on vbn, both at
+0.9 V) read the pfet current 21 % above the reference at tt, 31 % at ss_cold and 17 % at
+ff_hot. The reference diode sat behind the bias header (W 20, L 0.35), which dropped about
+10 mV at the bias block's 30 uA, while the core's tail sits behind its own header, which drops
+about 2 mV. Every pfet mirrored from vbp therefore ran with that much more gate drive. The
+header is now W 120 (nf 12), and the same bench reads 5.4, 4.1 and 6.9 % on the schematic
+(``signoff sim signoff/babt_bias.toml bias --schematic`` at each corner, scratch copies with
+the header at W 20, 60 and 120). The tail current fell with it, and the active VDD current at tt
+went from 0.396 to 0.343 mA (tt run of every bench on the extracted blocks).
+
+Level shifter slow into the header gates
+----------------------------------------
+The q output of the pd shifter drives about 740 um of pfet header gate at L 0.35 in the core,
+the DAC and the bias. With the q pfet at W 2 the shifter's bench, at vccd 1.62 V and VDD
+1.98 V, read 11.8 to 13.8 ns on the schematic against the settling budget's 10 ns for the
+shifters. The q pfet is now W 4 in two fingers, at L 0.35 so that its leakage in power-down
+stays at about 0.5 nA a shifter, and the extracted shifter reads 7.0 to 8.3 ns.
+
+Short gates too close in a row
+------------------------------
+The first channel switch rows drew their 0.15 um fingers at the usual 0.29 um of diffusion
+between gates. The gate contacts' poly and li pads of two neighbours were then closer than
+poly.2 and li.3 allow. Rows of fingers under 0.27 um long now keep 0.35 um between gates
+(``short_mos`` in ``layout/draw.py``), and the shifter draws its 0.15 um nfets one finger a row.
