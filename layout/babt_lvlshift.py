@@ -1,7 +1,7 @@
 from pathlib import Path
 
 import draw
-from draw import MET2, MET3, NWELL, PIN_TEXT, WIRE, begin, check_wiring, finish, label, metal, mos, rect, riser, snap, track
+from draw import DEVICES, MET2, MET3, NWELL, PIN_TEXT, WIRE, begin, check_wiring, finish, label, metal, mos, rect, riser, snap, track
 
 ROOT = Path(__file__).resolve().parents[1]
 TARGET = ROOT / "build/layout/babt_lvlshift.gds"
@@ -14,7 +14,26 @@ WIRED = {  # drain gate source body
 RAIL = 0.48
 CLEAR = 0.4  # from a rail to any other met2; the macro's bars need 0.3
 EDGE = 0.6  # from the top and bottom edges to any met3 but a pin
-PAIR = 1.38  # diffusion pitch of two one-finger rows, keeping nsdm 0.4 um apart
+GAP = 0.65  # between the diffusions of one-finger rows, keeping the implants 0.4 um apart
+
+
+# ONE-FINGER ROWS
+# Magic lists a one-finger device's right-hand diffusion first, and ngspice's first Newton guess follows that
+# order. Every device is drawn with its source on the left, in a diffusion of its own, so that the extraction
+# lists drain before source as the schematic does. Reversed devices cost the trim bench gmin stepping at
+# every operating point.
+def upright(x, y, name, **options):
+    _, _, source, body = DEVICES[name].nets
+    return mos(x, y, [name], source, body, **options)
+
+
+def side_by_side(x, y, names, **options):
+    """Rows with the same bus levels, close enough for their buses to overlap"""
+    rows = []
+    for name in names:
+        rows.append(upright(x, y, name, **options))
+        x = rows[-1].right + GAP
+    return rows
 
 
 def main():
@@ -23,27 +42,26 @@ def main():
 
     # NMOS AND INPUT INVERTER
     # One band, the vccd well on the left. The 0.15 um nfets get one finger to a row, because two gate pads at
-    # that pitch break poly and li spacing. Each pair of rows has the same bus levels and lies close enough
-    # for them to overlap, so the pair is wired like one row.
+    # that pitch break poly and li spacing. Each pair of rows has the same bus levels and is wired like one row.
     vccd_rail_y = 0.6
     y = snap(vccd_rail_y + RAIL + CLEAR + 1.9)
-    inp = mos(0.55, y, ["xinp"], "inb", "vccd", reach=0.45)
-    inn = mos(inp.right + 1.25, y, ["xinn"], "inb", "vss", reach=0.45)
-    pdn = [mos(inn.right + 1.15 + n * PAIR, y, [name], net, "vss", above=["a", "vss", "b"], below=["in", "inb"], reach=0.35)
-           for n, (name, net) in enumerate((("xpdn_a", "a"), ("xpdn_b", "b")))]
-    onb = [mos(pdn[1].right + 1.05 + n * PAIR, y, [name], net, "vss", above=["q_b", "vss", "q"], below=["b", "q_b"], reach=0.35)
-           for n, (name, net) in enumerate((("xobn", "q_b"), ("xoqn", "vss")))]
+    inp = upright(0.55, y, "xinp", above=["inb", "vccd"], reach=0.45)
+    inn = upright(inp.right + 1.25, y, "xinn", above=["inb", "vss"], reach=0.45)
+    pdn = side_by_side(inn.right + 1.15, y, ["xpdn_a", "xpdn_b"], above=["a", "vss", "b"], below=["in", "inb"], reach=0.35)
+    onb = side_by_side(pdn[1].right + 1.05, y, ["xobn", "xoqn"], above=["q_b", "vss", "q"], below=["b", "q_b"], reach=0.35)
     nmos_top = max(bus.box[3] for row in (inn, *pdn, *onb) for bus in row.taps)
 
     # PMOS ON VDD
+    # The loads stand left of the pull-downs, so that both latch risers land on the second load's buses,
+    # and the three output fingers start just clear of them.
     vss_rail_y = snap(nmos_top + CLEAR)
     y = snap(vss_rail_y + RAIL + CLEAR + 1.9)
-    ld = mos(pdn[0].box[0], y, ["xld_a", "xld_b"], "a", "vdd")
-    op = mos(onb[0].box[0] - 0.35, y, ["xobp", "xoqp", "xoqp"], "q_b", "vdd", reach=0.4)
-    vdd_rail_y = snap(max(bus.box[3] for row in (ld, op) for bus in row.taps) + CLEAR)
+    ld = side_by_side(pdn[0].box[0] - 2.16, y, ["xld_a", "xld_b"], above=["a", "vdd", "b"], below=["b", "a"], reach=0.35)
+    op = side_by_side(ld[1].right + 1.0, y, ["xobp", "xoqp", "xoqp"], above=["q_b", "vdd", "q"], below=["b", "q_b"], reach=0.35)
+    vdd_rail_y = snap(max(bus.box[3] for row in (*ld, *op) for bus in row.taps) + CLEAR)
     y = snap(vdd_rail_y + RAIL + CLEAR + 1.2)
-    weak = mos(0.55, y, ["xweak"], "b", "vdd")
-    rect(NWELL, min(ld.box[0], weak.box[0]) - 0.55, min(ld.box[1], op.box[1]), max(op.right, weak.right) + 0.55, weak.top)
+    weak = upright(0.55, y, "xweak", above=["b", "vdd"])
+    rect(NWELL, min(ld[0].box[0], weak.box[0]) - 0.55, ld[0].box[1], max(op[-1].right, weak.right) + 0.55, weak.top)
 
     # RAILS
     # Each rail ends exactly on the box's sides, where the macro's bars continue it.
@@ -62,21 +80,20 @@ def main():
     riser("vccd", inp.box[0] + 0.6, rails["vccd"], inp.above["vccd"], *inp.taps, weak.below["vccd"])
 
     # LATCH
-    # The loads stand over the pull-downs and the output pfets over the output nfets, so that each riser
-    # column serves both bands.
     column = pdn[0].box[0]
-    riser("a", column + 0.1, pdn[0].above["a"], ld.below["a"], ld.above["a"])
-    riser("b", column + 1.5, pdn[1].above["b"], ld.below["b"], ld.above["b"], weak.above["b"])
-    riser("vss", column + 0.8, pdn[0].above["vss"], *pdn[0].taps, rails["vss"])
-    ld.tie("vdd", column + 0.8 - ld.box[0], rails["vdd"])
+    riser("a", column + 0.1, pdn[0].above["a"], ld[1].below["a"], ld[1].above["a"])
+    riser("b", column + 0.8, pdn[0].above["b"], ld[1].below["b"], ld[1].above["b"], weak.above["b"])
+    riser("vss", column + 1.5, pdn[1].above["vss"], *pdn[1].taps, rails["vss"])
+    ld[0].tie("vdd", inn.box[0] + 0.3 - ld[0].box[0], rails["vdd"])
     riser("vdd", inn.box[0] + 0.3, rails["vdd"], weak.above["vdd"], *weak.taps)
 
     # OUTPUT INVERTERS
+    # Each riser lands inside one row's buses, because a via is cut only where a single bus holds all of it.
     column = onb[0].box[0]
-    track(MET2, "b", ld.below["b"].box[0], op.below["b"].box[2], op.below["b"].y)
-    riser("b", column + 0.6, onb[0].below["b"], op.below["b"])
-    riser("vss", column + 2.0, onb[1].above["vss"], *onb[1].taps, rails["vss"])
-    op.tie("vdd", column + 2.0 - op.box[0], rails["vdd"])
+    gates = track(MET2, "b", ld[0].below["b"].box[0], op[-1].below["b"].box[2], op[0].below["b"].y)
+    riser("b", column + 0.63, onb[0].below["b"], gates)
+    riser("vss", column + 2.23, onb[1].above["vss"], *onb[1].taps, rails["vss"])
+    op[2].tie("vdd", column + 2.23 - op[2].box[0], rails["vdd"])
 
     # PINS
     # Stubs are drawn last, so that the box's top and bottom are their ends.
@@ -86,7 +103,7 @@ def main():
     top = snap(max(high, max(box[3] for box in risers) + EDGE))
     middle = pdn[0].box[0] + 1.5
     pins = [metal(MET3, "in", middle - WIRE / 2, bottom, middle + WIRE / 2, entry.box[3])]
-    for net, at, lowest in (("q_b", -0.1, onb[0].below["q_b"]), ("q", 1.3, onb[1].above["q"])):
+    for net, at, lowest in (("q_b", -0.07, onb[0].below["q_b"]), ("q", 1.53, onb[1].above["q"])):
         pins.append(metal(MET3, net, column + at - WIRE / 2, lowest.box[1], column + at + WIRE / 2, top))
     for pin in pins:
         label(pin.net, pin, PIN_TEXT)
