@@ -260,3 +260,14 @@ The first channel switch rows drew their 0.15 um fingers at the usual 0.29 um of
 between gates. The gate contacts' poly and li pads of two neighbours were then closer than
 poly.2 and li.3 allow. Rows of fingers under 0.27 um long now keep 0.35 um between gates
 (``short_mos`` in ``layout/draw.py``), and the shifter draws its 0.15 um nfets one finger a row.
+
+Drawn shifter stalled the trim bench's Newton steps
+---------------------------------------------------
+With the first drawn shifter every operating point of the trim bench needed dynamic gmin
+stepping, and a nominal trim at tt took 41 to 45 s of CPU against 8 s with the schematic
+shifter. The trim code flips the trim bits' latches between points, and Newton's start depends
+on the order of each device's drain and source. Magic lists a finger's right-hand diffusion
+first, and the drawing put the source on the right for most devices. Every shifter device now
+has a diffusion of its own with its source on the left, so the extraction lists its terminals
+as the schematic does, and the trim at tt needs gmin stepping once, from scratch, in 8.1 s of
+CPU (``signoff sim signoff/babt.toml trim --corner tt --samples 0``).
