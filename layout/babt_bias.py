@@ -1,7 +1,8 @@
 from pathlib import Path
 
-from draw import (BUS, BUS_PITCH, DEVICES, LANES, MET2, MET4, NWELL, PIN_TEXT, WIRE, Bus, begin, check_wiring, common_centroid,
-                  finish, label, lanes, metal, mim, mos, rect, resistor, riser, snap, split)
+from draw import (BUS, BUS_PITCH, DEVICES, LANES, MET2, NWELL, PIN_TEXT, WIRE, Bus, begin, check_wiring,
+                  common_centroid, finish, join_plate, label, lanes, metal, mim, mos, rect, resistor, riser, snap,
+                  split)
 
 # PLACEMENT
 ROOT = Path(__file__).resolve().parents[1]
@@ -44,16 +45,6 @@ def spread_ties(row, nets):
         row.tie(net, snap(start + n * 0.8), lane[net])
 
 
-def join_plate(plate, bottom, lane):
-    """MIM plates to their lanes"""
-    left, width = plate.box[0], plate.box[2] - plate.box[0]
-    riser(bottom.net, snap(left + 0.25 * width), bottom, lane[bottom.net])
-    at = snap(plate.box[2] - 1.0)
-    riser(plate.net, at, lane[plate.net])
-    edge = plate.box[3] - 1 if lane[plate.net].y > plate.box[3] else plate.box[1] + 1
-    metal(MET4, plate.net, at - WIRE / 2, min(edge, lane[plate.net].box[1]), at + WIRE / 2, max(edge, lane[plate.net].box[3]))
-
-
 def main():
     begin("babt_bias", NETLISTS)
     check_wiring(WIRED, "babt_bias.py")
@@ -80,7 +71,8 @@ def main():
     # The capacitors lie over the sinks, their bottom plates on vss as a shield, clear of the sinks' risers.
     x = LEFT + 5.5
     for name in ("xcf", "xcdp", "xcdn"):
-        join_plate(*mim(x, y + 1.0, name), low)
+        plate, bottom = mim(x, y + 1.0, name)
+        join_plate(plate, bottom, low, snap(plate.box[2] - 1.0))
         x = snap(x + DEVICES[name].size["w"] + 2.0)
 
     # PFETS

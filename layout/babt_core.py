@@ -1,8 +1,9 @@
 import sys
 from pathlib import Path
 
-from draw import (BUS, BUS_PITCH, DEVICES, LANES, MET2, MET3, MET4, NWELL, PIN_TEXT, SD, WIRE, Bus, begin, check_wiring, common_centroid,
-                  finish, label, lanes, metal, mim, mos, rect, resistor, riser, snap, split, track, width_of)
+from draw import (BUS, BUS_PITCH, DEVICES, LANES, MET2, NWELL, PIN_TEXT, WIRE, Bus, begin, check_wiring,
+                  common_centroid, finish, join_plate, label, lanes, metal, mim, mos, rect, resistor, riser, snap,
+                  split, track, width_of)
 
 # PLACEMENT
 ROOT = Path(__file__).resolve().parents[1]
@@ -95,16 +96,6 @@ def dac(x, bottom, lane):
     return top
 
 
-def join_plates(plate, bottom, lane):
-    """Plates to their lanes"""
-    left, width = plate.box[0], plate.box[2] - plate.box[0]
-    riser(bottom.net, snap(left + 0.25 * width), bottom, lane[bottom.net])
-    at = snap(left + 0.6 * width)
-    riser(plate.net, at, lane[plate.net])
-    edge = plate.box[3] - 1 if lane[plate.net].y > plate.box[3] else plate.box[1] + 1
-    metal(MET4, plate.net, at - WIRE / 2, min(edge, lane[plate.net].box[1]), at + WIRE / 2, max(edge, lane[plate.net].box[3]))
-
-
 def main():
     begin("babt_core", NETLISTS)
     check_wiring(WIRED, "babt_core.py")
@@ -132,7 +123,7 @@ def main():
     # The lanes keep 2 um from the capacitors, so every met3 but their own stays 1.34 um from a top plate.
     low, top = lanes(top + 2.0, ["cz", "out", "ia", "ib", "cs", "rr", "g", "g5", "pd", "vss", "vbn"])
     for plate, bottom in plates:
-        join_plates(plate, bottom, low)
+        join_plate(plate, bottom, low, snap(plate.box[0] + 0.6 * (plate.box[2] - plate.box[0])))
     # Each net keeps one track through the whole column, because a lower row's risers pass the rows above.
     for net, at in (("g", 0.2), ("ia", 1.2), ("vss", 2.2), ("ib", 3.2), ("g5", 4.2)):
         riser(net, shift_rows[0].box[0] + at, *[bus for row in shift_rows for bus in row.buses(net)], low[net])
@@ -195,7 +186,7 @@ def main():
 
     # The Miller capacitor fills the corner beside the two bands, over the lanes that it joins.
     miller = mim(snap(max(row.right for row in [*drive, replica]) + 3.0), miller_y, "xcc")
-    join_plates(*miller, low)
+    join_plate(*miller, low, snap(miller[0].box[0] + 0.6 * (miller[0].box[2] - miller[0].box[0])))
     top = max([row.top for row in [cascode_in, pair, cascode_fb, replica]] + [miller[1].box[3] + 1.8])
     upper, top = lanes(top + 0.3, ["ia", "ib", "cs", "rr", "vdd", "vbp", "pd", "vbpc", *(f"t{bit}" for bit in range(BITS)),
                                    *(f"t_b{bit}" for bit in range(BITS))])

@@ -400,6 +400,15 @@ def mim(x, y, name):
     drawn[name] += 1
     return Bus(one.nets[0], top), bottom
 
+def join_plate(plate, bottom, lane, at):
+    """A MIM's plates to their lanes: the bottom plate by a riser at a quarter of its width, the top plate by a
+    met4 strap from its far edge to a riser at x"""
+    left, width = plate.box[0], plate.box[2] - plate.box[0]
+    riser(bottom.net, snap(left + 0.25 * width), bottom, lane[bottom.net])
+    riser(plate.net, at, lane[plate.net])
+    edge = plate.box[3] - 1 if lane[plate.net].y > plate.box[3] else plate.box[1] + 1
+    metal(MET4, plate.net, at - WIRE / 2, min(edge, lane[plate.net].box[1]), at + WIRE / 2, max(edge, lane[plate.net].box[3]))
+
 
 # CHECKS AND OUTPUT
 def check_wiring(wired, script):
