@@ -12,10 +12,12 @@ at every corner, and the bootstrapped cascodes keep their headroom down to 0.3 V
 residual offset is removed by a five-bit current DAC in the buffer's mirror, trimmed once on
 the tester and then read from the die's fuses.
 
-Every figure in this datasheet comes from the sign-off run ``signoff run signoff/babt.toml``
-of the clean-clone CI run at commit 43fe79e unless another run is named. In it the core
-(buffer and trim DAC) is simulated from its extracted layout and the other blocks from their
-schematics, with estimated wire loads.
+Every figure in this datasheet comes from the clean-clone CI run at commit fc8b484
+(``signoff run`` on each configuration in ``signoff/``) unless another run is named. In
+``signoff/babt.toml`` every block (core, bias, both mux banks, bank switch, output switch and
+the 26 shifters) and the benches' kit logic cells are simulated from their extracted layouts.
+The wires that join the blocks in the macro are left out there, and the macro's own
+configuration simulates them (see Layout).
 
 Operating conditions
 --------------------
@@ -43,25 +45,25 @@ The corners are tt, ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1
 =================================  ===========  ==========  ==========  ==========  ==========
 Parameter                          Limit        tt          ss_cold     ff_hot      fs_hot
 =================================  ===========  ==========  ==========  ==========  ==========
-Offset after trim, 20 seeds        <= 3 mV      0.295 mV    0.779 mV    1.080 mV    0.468 mV
-Settling to 1 mV after a switch    <= 500 ns    155.0 ns    134.3 ns    176.5 ns    180.6 ns
-Gain error, 0.3 to 0.75 V          <= 1.0 %     0.147 %     0.138 %     0.181 %     0.197 %
--3 dB bandwidth, 12 pF             >= 10 MHz    16.5 MHz    17.8 MHz    15.8 MHz    12.5 MHz
-Phase margin, 2 to 15 pF           >= 55 deg    71.3 deg    76.3 deg    62.0 deg    71.4 deg
-PSRR at 10 kHz                     >= 50 dB     72.9 dB     64.4 dB     78.4 dB     69.4 dB
-Start-up, 0.3 V channel            <= 5 us      1.033 us    1.121 us    0.877 us    1.435 us
-Noise, 100 Hz to 10 MHz, total     <= 200 uV    65.4 uV     53.3 uV     81.2 uV     80.4 uV
-Noise, buffer alone                             51.1 uV     39.3 uV     66.2 uV     65.0 uV
-VDD current, active                <= 0.8 mA    0.396 mA
-VDD current, power-down            <= 2 uA                              0.017 uA
+Offset after trim, 20 seeds        <= 3 mV      0.340 mV    0.465 mV    0.791 mV    0.745 mV
+Settling to 1 mV after a switch    <= 500 ns    172.7 ns    154.9 ns    187.2 ns    211.6 ns
+Gain error, 0.3 to 0.75 V          <= 1.0 %     0.139 %     0.133 %     0.173 %     0.216 %
+-3 dB bandwidth, 12 pF             >= 10 MHz    17.6 MHz    19.3 MHz    16.3 MHz    12.6 MHz
+Phase margin, 2 to 15 pF           >= 55 deg    68.5 deg    73.5 deg    59.5 deg    68.7 deg
+PSRR at 10 kHz                     >= 50 dB     77.4 dB     69.2 dB     82.1 dB     72.7 dB
+Start-up, 0.3 V channel            <= 5 us      1.154 us    1.205 us    0.956 us    1.529 us
+Noise, 100 Hz to 10 MHz, total     <= 200 uV    67.2 uV     56.0 uV     82.3 uV     82.7 uV
+Noise, buffer alone                             53.5 uV     42.8 uV     67.6 uV     67.8 uV
+VDD current, active                <= 0.8 mA    0.343 mA
+VDD current, power-down            <= 2 uA                              0.020 uA
 Function on bank A                 10 of 10     10          10          10          10
 Reads on bank B, fused code        8 of 8       8           8           8           8
 Power-off behaviour                12 of 12     12          12          12          12
-Phase margin at 1.62 V, 15 pF      >= 55 deg                            61.2 deg
-Pair VDS, 0.3 and 0.75 V           >= 3 kT/q    5.11        6.48        3.94        4.78
-Leakage of the open switches       <= 100 uV    0.001 uV    0.000 uV    0.770 uV    0.393 uV
-Peak charge, worst event           <= 500 fC    227 fC      252 fC      225 fC      269 fC
-Model against transistors          <= 1 mV      0.015 mV    0.012 mV    0.029 mV    0.023 mV
+Phase margin at 1.62 V, 15 pF      >= 55 deg                            58.4 deg
+Pair VDS, 0.3 and 0.75 V           >= 3 kT/q    5.44        7.08        4.11        4.94
+Leakage of the open switches       <= 100 uV    0.001 uV    0.000 uV    0.409 uV    0.212 uV
+Peak charge, worst event           <= 500 fC    135 fC      177 fC      140 fC      150 fC
+Model against transistors          <= 1 mV      0.015 mV    0.015 mV    0.026 mV    0.021 mV
 =================================  ===========  ==========  ==========  ==========  ==========
 
 Each figure is the worst over the row's inputs and loads at that corner. Function counts eight
@@ -78,12 +80,15 @@ includes the 10 kohm source's own thermal noise (40.8 uV at tt). The buffer's fi
 same .noise run with that resistor made noiseless. The noise is an estimate from .noise,
 because ngspice's devices are silent in transient.
 
-The bandwidth fell from 14.6 to 12.5 MHz at fs_hot against the eight-channel bus of the first
-release, because the input now also sees a bank switch and 0.2 pF of wire on each bank bus. The
-input pole (10 kohm, channel and bank switch, bus and the pair's gate) stays above 30 MHz.
+The bank buses are drawn now. Each runs along its mux row and straight into the bank switch,
+with about 12 fF of wire (9 fF in the row and 3 fF in the bank switch) where the schematics
+assumed 0.2 pF, so the input pole (10 kohm, channel and bank switch, bus and the pair's gate)
+rises well above 30 MHz. The bandwidth at fs_hot is 12.6 MHz against 12.5 MHz on the
+schematic blocks, because the wider bias header also lowered the tail current (see the design
+failures).
 
-Before trim, the offset at code 16 over the 20 seeds at tt has a mean of -0.07 mV and a sigma
-of 1.89 mV (-2.88 to +4.11 mV), read from the trim bench's readings at the code nearest 16 and
+Before trim, the offset at code 16 over the 20 seeds at tt has a mean of +0.40 mV and a sigma
+of 1.48 mV (-1.75 to +4.53 mV), read from the trim bench's readings at the code nearest 16 and
 the seed's own step. The crossings that the four corners leave out are in ``doc/crossings.rst``.
 
 .. image:: plots/pad_error.png
@@ -312,10 +317,11 @@ The bus of the bank not selected floats between its own nodes and is pulled towa
 junctions at 125 C, so its open switches keep VGS at 0 V or below. The leakage bench reads
 channel 3 (bank A) and channel 11 (bank B) at 0.3 V with the other fifteen nodes at 0.75 V, and
 at 0.75 V with the others at 0.3 V, each against the same read with every node equal. The
-largest shift is 0.77 uV at ff_hot and 0.39 uV at fs_hot, and a few nanovolts at tt and ss_cold.
+largest shift is 0.41 uV at ff_hot and 0.21 uV at fs_hot, and a few nanovolts at tt and ss_cold.
 
-Each node supplies charge when it is connected, to bring the bank bus (0.2 pF of wire and eight
-drains), the buffer's input and the pair's gate to its own level, and it must not be kicked by
+Each node supplies charge when it is connected, to bring the bank bus (about 12 fF of drawn
+wire and eight drains), the buffer's input and the pair's gate to its own level, and it must not
+be kicked by
 the buffer's power-up. The charge bench visits nodes at 0.3 and 0.75 V so that every bus swings
 over the whole range. For each event it integrates the node's source current from the event's
 start, and prints the peak of that running charge over the next microsecond, the net at its
@@ -323,21 +329,21 @@ end, and the largest excursion of the node's pin, on the bus side of its 10 kohm
 sizes a node's own capacitance from the peak. The project's charge row judges the peak at every
 corner against 500 fC.
 
-The table gives peak / net in fC, from the closing run. A positive charge leaves the node.
+The table gives peak / net in fC, from the CI run at commit fc8b484. A positive charge leaves the node.
 
 ========================================================  ==============  ==============  ==============  ==============
 Event, node                                               tt              ss_cold         ff_hot          fs_hot
 ========================================================  ==============  ==============  ==============  ==============
-Enable on a bank B node, 0.3 V, first after power-on      -74 / -72       -153 / -62      +59 / -36       +106 / -3
-Change to bank A, 0.75 V, bus A never connected           +227 / +162     +252 / +192     +225 / +152     +269 / +208
-Old node at the change across banks                       +2 / +2         +2 / +2         +2 / +2         +3 / +3
-Change within bank A to 0.3 V, bus A at 0.75 V            -178 / -136     -170 / -137     -188 / -134     -186 / -140
-Old node at the change within bank A                      +2 / +2         +2 / +2         +3 / +3         +3 / +3
-Change to bank B, 0.75 V, bus B last at 0.3 V             +198 / +132     +193 / +132     +205 / +132     +206 / +138
-Old node at the change back to bank B                     +2 / +2         +2 / +2         +2 / +2         +2 / +2
-Disable, node at 0.75 V                                   +61 / +61       +43 / +43       +82 / +82       +67 / +67
-Enable on the bank B node, 0.3 V, 1 us after a disable    -190 / -190     -175 / -175     -208 / -208     -196 / -196
-Enable on the same node 60 ns after a disable             +71 / -52       +71 / -40       -61 / -61       -40 / -40
+Enable on a bank B node, 0.3 V, first after power-on      -114 / -108     -177 / -118     -85 / -71       +59 / -55
+Change to bank A, 0.75 V, bus A never connected           +133 / +41      +135 / +49      +136 / +37      +150 / +79
+Old node at the change across banks                       +3 / +3         +3 / +3         +4 / +4         +3 / +3
+Change within bank A to 0.3 V, bus A at 0.75 V            -111 / -49      -105 / -50      -118 / -48      -119 / -53
+Old node at the change within bank A                      +3 / +3         +3 / +3         +3 / +3         +3 / +3
+Change to bank B, 0.75 V, bus B last at 0.3 V             +135 / +43      +130 / +44      +140 / +42      +136 / +48
+Old node at the change back to bank B                     +3 / +3         +3 / +3         +4 / +4         +3 / +3
+Disable, node at 0.75 V                                   +53 / +53       +36 / +36       +69 / +69       +61 / +61
+Enable on the bank B node, 0.3 V, 1 us after a disable    -94 / -94       -84 / -80       -106 / -106     -103 / -103
+Enable on the same node 60 ns after a disable             +72 / -47       +70 / -32       -48 / -48       +41 / -35
 ========================================================  ==============  ==============  ==============  ==============
 
 The pin's largest excursion from its source in the same run:
@@ -345,16 +351,16 @@ The pin's largest excursion from its source in the same run:
 ========================================================  ==============  ==============  ==============  ==============
 Event, node                                               tt              ss_cold         ff_hot          fs_hot
 ========================================================  ==============  ==============  ==============  ==============
-Enable on a bank B node, 0.3 V, first after power-on      -144 mV         -249 mV         +173 mV         -192 mV
-Change to bank A, 0.75 V, bus A never connected           -558 mV         -655 mV         -524 mV         -574 mV
-Old node at the change across banks                       -177 mV         -154 mV         -187 mV         -129 mV
-Change within bank A to 0.3 V, bus A at 0.75 V            +418 mV         +394 mV         +423 mV         +392 mV
-Old node at the change within bank A                      -174 mV         -129 mV         -223 mV         -136 mV
-Change to bank B, 0.75 V, bus B last at 0.3 V             -437 mV         -431 mV         -439 mV         -422 mV
-Old node at the change back to bank B                     -177 mV         -154 mV         -187 mV         -129 mV
-Disable, node at 0.75 V                                   -188 mV         -118 mV         -235 mV         -132 mV
-Enable on the bank B node, 0.3 V, 1 us after a disable    +369 mV         +354 mV         +368 mV         +339 mV
-Enable on the same node 60 ns after a disable             +136 mV         -97 mV          +173 mV         +116 mV
+Enable on a bank B node, 0.3 V, first after power-on      +92 mV          -82 mV          +90 mV          -115 mV
+Change to bank A, 0.75 V, bus A never connected           -438 mV         -431 mV         -437 mV         -401 mV
+Old node at the change across banks                       -79 mV          -55 mV          -109 mV         -65 mV
+Change within bank A to 0.3 V, bus A at 0.75 V            +383 mV         +358 mV         +383 mV         +360 mV
+Old node at the change within bank A                      -63 mV          -34 mV          -87 mV          -47 mV
+Change to bank B, 0.75 V, bus B last at 0.3 V             -444 mV         -424 mV         -447 mV         -406 mV
+Old node at the change back to bank B                     -79 mV          -55 mV          -109 mV         -67 mV
+Disable, node at 0.75 V                                   -78 mV          -44 mV          -110 mV         -66 mV
+Enable on the bank B node, 0.3 V, 1 us after a disable    +285 mV         +265 mV         +274 mV         +255 mV
+Enable on the same node 60 ns after a disable             -96 mV          -99 mV          +90 mV          -80 mV
 ========================================================  ==============  ==============  ==============  ==============
 
 Before the soft power-up the row judged the net charge, which hid a kick at every enable.
@@ -377,13 +383,14 @@ Disable, node at 0.75 V                                   +13 / +13       +6 / +
 Enable on the bank B node, 0.3 V, 1 us after a disable    -746 / -146     -488 / -140     -911 / -149     -710 / -143
 ========================================================  ==============  ==============  ==============  ==============
 
-The largest peak is now 269 fC at fs_hot, a change across banks onto a bus that has not been
-connected since power-on. The enable after a disable peaks at its net, and no enable peaks above
-153 fC. The disable now gives 43 to 82 fC, against 6 to 17 fC before. The channel stays closed
-for one cycle while the bias parks, and we have not measured which part of that cycle moves the
-charge. The pin of a node that has been switched to a bus at the other end of the range swings
-by up to 0.66 V behind its 10 kohm, because the bus's charge is shared through it. A node that must not
-move by that much needs its own capacitance, sized from the peak.
+The largest peak is now 177 fC at ss_cold, enable on a bank b node, 0.3 v, first after power-on.
+The drawn bank buses carry far less wire than the schematics assumed, so every change moves less
+charge than in the release before (269 fC at worst). No enable peaks above 177 fC. The disable
+gives 36 to 69 fC. The channel stays closed for one cycle while the bias parks, and we have
+not measured which part of that cycle moves the charge. The pin of a node that has been
+switched to a bus at the other end of the range swings by up to 0.45 V behind its 10 kohm,
+because the bus's charge is shared through it. A node that must not move by that much needs
+its own capacitance, sized from the peak.
 
 Bias at power-up
 ----------------
@@ -515,19 +522,68 @@ none. The estimate comes from the spread of the full-scale step over 20 samples,
 coarse. The model keeps a die's mismatch in volts equal at every corner, and no transistor run
 has tested that assumption. The 20 transistor samples of the offset row give 0.82 mV at worst.
 
-Area
-----
+Layout
+------
 
-The drawn core (buffer and trim DAC) is 32,904 um2, 178 by 185 um, from
-``signoff run signoff/babt_core.toml`` (``babt_core.area_um2``). Its three MIM capacitors
-(two bypass capacitors of 64 by 64 um and the Miller capacitor of 50 by 50 um) take a third
-of it. The bias, both mux banks, the bank switch, the output switch and the 26 level shifters
-are not drawn yet. Their schematics hold about 1,970 um2 of gates, resistors and the bias
-block's MIM capacitors, of which the soft power-up's two RC delays take about 1,100 um2 (860 um2
-by the same count before it). At the core's ratio of drawn area to device area (2.3) they would
-add about 4,500 um2. This is an estimate and not a drawn figure, and a low one, because small
-devices need more room each for taps and wiring, and the two bank buses run from their nodes to
-the bank switch. The routed sequencer is 10,149 um2 (100.74 by 100.74 um) from the flow bench.
-The bus then takes about 47,600 um2 in all, of which 43,100 um2 is drawn or routed.
+Every block is drawn by a gdstk script of its own in ``layout/``, sized from its netlist, and
+signed off as a cell in a configuration of its own: zero DRC errors in KLayout and Magic, an
+LVS match in netgen, and one row on a short bench of the block alone. The figures below come
+from ``signoff run`` on each configuration in the CI run at commit fc8b484, on the extracted
+layout.
+
+==============  ================  ==========  ==========  ===============================  =================
+Block           Size (um)         Area (um2)  Wiring      Row on the block alone           Worst, corner
+==============  ================  ==========  ==========  ===============================  =================
+babt_core       189.4 x 194.3     36,791      4,199 fF    offset, bandwidth, phase margin  see Characteristics
+babt_bias       67.5 x 88.8       5,991       465 fF      bias current error <= 10 %       6.1 %, ff_hot
+babt_mux8       10.6 x 12.5       132         23 fF       channel R_on, 0.75 V, <= 2 kohm  1,132 ohm, ss_cold
+babt_bank       7.8 x 12.7        98          17 fF       bank R_on at 0.75 V <= 1 kohm    765 ohm, ss_cold
+babt_outsw      6.8 x 14.8        100         31 fF       output R_on at 0.75 V <= 60 ohm  46.1 ohm, fs_hot
+babt_lvlshift   10.9 x 21.1       230         55 fF       delay, vccd 1.62 V, VDD 1.98 V   8.31 ns, ss_cold
+                                                          <= 10 ns
+babt_top        324.9 x 259.7     84,364      7,043 fF    bandwidth >= 10 MHz              12.4 MHz, fs_hot
+==============  ================  ==========  ==========  ===============================  =================
+
+The core's mirror is drawn ABBA BAAB, eight fingers a side, with a dummy at each end, so its two
+halves share one centroid. The bias block draws its pfet pair (xref, xp2) and its nfet pair (xn2,
+xn3) each as one interdigitated row about a common centroid with end dummies. Each bank is one
+row of eight channel switches with its bus along the row, so every channel sees the same bus.
+The shifter is one cell, 26 times in a row, with every device on a diffusion of its own (see the
+failure note on the trim bench's Newton steps).
+
+The macro, ``babt_top``, is assembled by ``layout/babt_top.py``. The 26 shifters lie in one row
+along the bottom edge, on the boundary between vccd and VDD. Above them a routing channel holds
+one met2 lane for each net between a shifter and a block, with the vdd and vss straps along its
+top. The blocks sit in one row above the channel: bank A's mux, the bank switch, bank B's mux
+mirrored, the output switch, the bias and the core. Each bank bus runs along its mux row and
+straight into the bank switch. Every joint is a straight wire. The buffer's feedback is taken
+from the pad's wire just above the output switch, on the pad side of that switch.
+
+=============================================  =========  ====================================
+Pins                                           Metal      Edge
+=============================================  =========  ====================================
+ch_en_n0 to 15, bank_en_n0 and 1               met3       bottom, one under each shifter
+oe_n, pd, boost, trim0 to 4                    met3       bottom, one under each shifter
+ch0 to ch15, ibias, pad                        met3       top
+vdd, vss, vccd                                 met2       left
+=============================================  =========  ====================================
+
+Magic writes the macro's LEF abstract (``build/layout/babt_top.lef``, every other shape an
+obstruction), which passes signoff's lef check. ``rtl/babt_top.v`` is its pin view for the die's
+netlist, with the power pins and the analog pins as wires, and CI compiles it with the sequencer
+in ``rtl/babt_bus.sv``.
+
+The blocks around the core take 12,421 um2 drawn, against the 4,500 um2 that the release
+before estimated from their device area at the core's ratio. Small devices need more room
+each for taps, buses and pins, and the bias block's two 450 um RC-delay resistors take about
+a third of its 5,991 um2. The blocks take 49,212 um2 of the macro's 84,364 um2. The rest is
+the routing channel, about 34 um high, and the room above the small blocks that the straight
+pin wires leave. The wires between the blocks add about 860 fF to the blocks' own 6,186 fF. The rows of
+``signoff/babt.toml`` simulate the blocks' extractions without those wires. The macro's own
+configuration simulates its whole extraction in the bandwidth row, which reads 12.4 MHz at
+fs_hot against 12.6 MHz on the blocks alone. The routed sequencer is 10,149 um2 (100.74 by
+100.74 um) from the flow bench, so the bus takes about 94,500 um2 in all.
+
+.. image:: plots/babt_top_layout.png
 
 .. image:: plots/babt_core_layout.png

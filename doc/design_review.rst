@@ -251,9 +251,10 @@ core is extracted and the other blocks are schematics.
    * - R11
      - The core's mirror halves do not share a centroid (1.5 um apart)
      - costs offset margin under a gradient
-     - Not mended in this release. The mirror is redrawn ABBA with dummies when every block is
-       drawn, and the item stands in ``signoff/pending``.
-     - none yet; the offset row on the present core reads 0.815 mV at worst
+     - The mirror is now eight fingers a side (W and L kept), drawn ABBA BAAB with a dummy at
+       each end, so the two halves share one centroid.
+     - offset and bandwidth rows of ``signoff/babt_core.toml`` on the redrawn core in the CI run
+       at commit fc8b484: 1.142 mV at worst, bandwidth 12.8 MHz at fs_hot
    * - R12
      - vbp at 0 V in power-down starts every pfet that it drives fully on at power-up
      - costs a supply surge at every enable

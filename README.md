@@ -36,56 +36,86 @@ VDD is absent.
 ## Results
 
 The figures below come from `signoff run` on `signoff/babt.toml` (kind models) and
-`signoff/babt_core.toml` (kind analog) in the clean-clone CI run at commit 43fe79e, at tt,
-ss_cold, ff_hot and fs_hot. Every row was met in both. In both runs the core (buffer and trim
-DAC) is its extraction from the drawn layout, and the bias, both mux banks, the bank switch,
-the output switch and the level shifters around it are schematics with estimated wire loads,
-so the source column reads "extracted core". The mismatch rows use 20 fixed seeds a corner.
+`signoff/babt_core.toml` (kind analog) in the clean-clone CI run at commit fc8b484, at tt,
+ss_cold, ff_hot and fs_hot. Every row was met. In `signoff/babt.toml` every block (core, bias,
+both mux banks, bank switch, output switch and the 26 level shifters) and the benches' kit logic
+cells are simulated from their extracted layouts, so the source column reads "extracted layout".
+The wires that join the blocks in the macro are not in those runs; the macro's own configuration
+simulates its whole extraction (below). The mismatch rows use 20 fixed seeds a corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Offset after trim, 0.6 V, worst of 20 seeds | <= 3 mV | 0.295 mV | 0.779 mV | 1.080 mV | 0.468 mV | extracted core | met |
-| Settling to 1 mV after a switch, within and across banks | <= 500 ns | 155.0 ns | 134.3 ns | 176.5 ns | 180.6 ns | extracted core | met |
-| Gain error, 0.3 to 0.75 V | <= 1.0 % | 0.147 % | 0.138 % | 0.181 % | 0.197 % | extracted core | met |
-| -3 dB bandwidth, 12 pF, worst input | >= 10 MHz | 16.5 MHz | 17.8 MHz | 15.8 MHz | 12.5 MHz | extracted core | met |
-| Phase margin, 2 to 15 pF, worst load and input | >= 55 deg | 71.3 deg | 76.3 deg | 62.0 deg | 71.4 deg | extracted core | met |
-| PSRR at 10 kHz, worst input | >= 50 dB | 72.9 dB | 64.4 dB | 78.4 dB | 69.4 dB | extracted core | met |
-| VDD current, active | <= 0.8 mA | 0.396 mA |  |  |  | extracted core | met (tt row) |
-| VDD current, power-down | <= 2 uA |  |  | 0.017 uA |  | extracted core | met (ff_hot row) |
-| Function on bank A, typical corner | 10 of 10 | 10 |  |  |  | extracted core | met |
-| Function on bank A, every corner | 10 of 10 | 10 | 10 | 10 | 10 | extracted core | met |
-| Reads on bank B with the fused trim code | 8 of 8 | 8 | 8 | 8 | 8 | extracted core | met |
-| Start-up out of power-down, 0.3 V channel | <= 5 us | 1.033 us | 1.121 us | 0.877 us | 1.435 us | extracted core | met |
-| Power-off behaviour (project row) | 12 of 12 | 12 | 12 | 12 | 12 | extracted core | met |
-| Phase margin at 1.62 V, 15 pF (project row) | >= 55 deg |  |  | 61.2 deg |  | extracted core | met (ff_hot row) |
+| Offset after trim, 0.6 V, worst of 20 seeds | <= 3 mV | 0.340 mV | 0.465 mV | 0.791 mV | 0.745 mV | extracted layout | met |
+| Settling to 1 mV after a switch, within and across banks | <= 500 ns | 172.7 ns | 154.9 ns | 187.2 ns | 211.6 ns | extracted layout | met |
+| Gain error, 0.3 to 0.75 V | <= 1.0 % | 0.139 % | 0.133 % | 0.173 % | 0.216 % | extracted layout | met |
+| -3 dB bandwidth, 12 pF, worst input | >= 10 MHz | 17.6 MHz | 19.3 MHz | 16.3 MHz | 12.6 MHz | extracted layout | met |
+| Phase margin, 2 to 15 pF, worst load and input | >= 55 deg | 68.5 deg | 73.5 deg | 59.5 deg | 68.7 deg | extracted layout | met |
+| PSRR at 10 kHz, worst input | >= 50 dB | 77.4 dB | 69.2 dB | 82.1 dB | 72.7 dB | extracted layout | met |
+| VDD current, active | <= 0.8 mA | 0.343 mA |  |  |  | extracted layout | met (tt row) |
+| VDD current, power-down | <= 2 uA |  |  | 0.020 uA |  | extracted layout | met (ff_hot row) |
+| Function on bank A, typical corner | 10 of 10 | 10 |  |  |  | extracted layout | met |
+| Function on bank A, every corner | 10 of 10 | 10 | 10 | 10 | 10 | extracted layout | met |
+| Reads on bank B with the fused trim code | 8 of 8 | 8 | 8 | 8 | 8 | extracted layout | met |
+| Start-up out of power-down, 0.3 V channel | <= 5 us | 1.154 us | 1.205 us | 0.956 us | 1.529 us | extracted layout | met |
+| Power-off behaviour (project row) | 12 of 12 | 12 | 12 | 12 | 12 | extracted layout | met |
+| Phase margin at 1.62 V, 15 pF (project row) | >= 55 deg |  |  | 58.4 deg |  | extracted layout | met (ff_hot row) |
 | Sequencer bench failures | 0 | 0 |  |  |  | RTL | met |
 | Unknown outputs after reset | 0 | 0 |  |  |  | RTL | met |
-| Pair VDS at 0.3 and 0.75 V (project row) | >= 3 kT/q | 5.11 | 6.48 | 3.94 | 4.78 | extracted core | met |
-| Leakage of the open switches, both banks (project row) | <= 100 uV | 0.001 uV | 0.000 uV | 0.770 uV | 0.393 uV | extracted core | met |
-| Peak charge from a node, worst event (project row) | <= 500 fC | 227 fC | 252 fC | 225 fC | 269 fC | extracted core | met |
-| Model against transistors, 32 codes | <= 1 mV | 0.015 mV | 0.012 mV | 0.029 mV | 0.023 mV | model and extracted core | met |
+| Pair VDS at 0.3 and 0.75 V (project row) | >= 3 kT/q | 5.44 | 7.08 | 4.11 | 4.94 | extracted layout | met |
+| Leakage of the open switches, both banks (project row) | <= 100 uV | 0.001 uV | 0.000 uV | 0.409 uV | 0.212 uV | extracted layout | met |
+| Peak charge from a node, worst event (project row) | <= 500 fC | 135 fC | 177 fC | 140 fC | 150 fC | extracted layout | met |
+| Model against transistors, 32 codes | <= 1 mV | 0.015 mV | 0.015 mV | 0.026 mV | 0.021 mV | model and extracted layout | met |
 | Sequencer setup slack, slow and fast, 5 % derate | >= 0 ns | 11.25 ns |  |  |  | routed sequencer | met |
 | Sequencer hold slack, slow and fast, 5 % derate | >= 0 ns | 0.140 ns |  |  |  | routed sequencer | met |
 | Sequencer routing and antenna violations | 0 | 0 |  |  |  | routed sequencer | met |
-| Gain error at tt (stretch) | <= 0.4 % | 0.147 % |  |  |  | extracted core | met |
-| Input-referred noise (stretch), with the source | <= 200 uV | 65.4 uV | 53.3 uV | 81.2 uV | 80.4 uV | extracted core | met |
+| Gain error at tt (stretch) | <= 0.4 % | 0.139 % |  |  |  | extracted layout | met |
+| Input-referred noise (stretch), with the source | <= 200 uV | 67.2 uV | 56.0 uV | 82.3 uV | 82.7 uV | extracted layout | met |
+| Offset after trim on the core's own configuration, worst of 20 seeds | <= 3 mV | 0.307 mV | 0.723 mV | 1.142 mV | 0.683 mV | extracted layout (blocks around the core from schematics) | met |
 
 The stretch noise row holds the total with the 10 kohm source's own noise. The buffer
-alone gives 51.1 uV at tt and 66.2 uV at ff_hot.
+alone gives 53.5 uV at tt and 67.6 uV at ff_hot.
 
-The drawn core is 32,904 um2 (`babt_core.area_um2`), with zero DRC errors in KLayout and
-Magic and an LVS match. The trim range covers every seed with codes 9 to 21 of 0 to 31, and
-the step is 0.59 to 0.68 mV. The untrimmed offset at tt (code 16) has a mean of -0.07 mV and a sigma of 1.89 mV over
-the 20 seeds. The soft power-up added devices ahead of the core in the netlist, which moves the
-seeded mismatch draws, so each seed is another die than in the earlier release (the nominal
-trim reading at tt is unchanged to the microvolt).
+Every block is drawn by its own gdstk script and signed off in a configuration of its own, with
+zero DRC errors in KLayout and Magic, an LVS match and one row on the block alone, each at
+SIGNOFF PASS:
+
+| Block | Size (um) | Area (um2) | Row on the block alone | Worst |
+|---|---|---|---|---|
+| babt_core | 189.4 x 194.3 | 36,791 | offset, bandwidth and phase margin (`signoff/babt_core.toml`) | 1.142 mV, 12.8 MHz, 59.4 deg |
+| babt_bias | 67.5 x 88.8 | 5,991 | bias current error <= 10 % | 6.1 % (ff_hot) |
+| babt_mux8 | 10.6 x 12.5 | 132 | channel R_on at 0.75 V <= 2 kohm | 1,132 ohm (ss_cold) |
+| babt_bank | 7.8 x 12.7 | 98 | bank R_on at 0.75 V <= 1 kohm | 765 ohm (ss_cold) |
+| babt_outsw | 6.8 x 14.8 | 100 | output R_on at 0.75 V <= 60 ohm | 46.1 ohm (fs_hot) |
+| babt_lvlshift | 10.9 x 21.1 | 230 | delay at vccd 1.62 V, VDD 1.98 V <= 10 ns | 8.31 ns (ss_cold) |
+| babt_top (macro) | 324.9 x 259.7 | 84,364 | bandwidth on its whole extraction >= 10 MHz, LEF checked | 12.4 MHz (fs_hot) |
+
+The core's mirror is redrawn ABBA BAAB with a dummy at each end, so its halves share one
+centroid. The macro joins the blocks with straight wires in one routing channel above the row
+of 26 shifters, with every pin on its boundary, and Magic writes its LEF abstract. Its Verilog
+pin view (`rtl/babt_top.v`) is compiled in CI with the sequencer (`rtl/babt_bus.sv`). The trim
+range covers every seed with codes 9 to 19 of 0 to 31, and the step is 0.60 to 0.70 mV. The untrimmed
+offset at tt (code 16) has a mean of +0.40 mV and a sigma of 1.48 mV over the 20 seeds.
 
 Power-up leaves the node under test alone. In power-down vbp is parked at VDD behind a cut from
 the reference, and for 1 us after power-up the sequencer's boost feeds vbn and bypasses the
 bias filter, so the tail turns on only after the nfet side. The charge bench reads the peak of
-the running charge at every event, and the enable after a disable now peaks at -175 to -208 fC
-(-488 to -911 fC before), within a few femtocoulombs of its net. The worst event is a change across banks onto a bus never connected since power-on, 269 fC at fs_hot,
-and the peak VDD current in the first microsecond fell from 1.72 to 0.48 mA at tt.
+the running charge at every event. On the drawn bus, whose bank buses carry about 12 fF of wire
+where the schematics assumed 0.2 pF, the worst event is 177 fC at ss_cold (269 fC before), and no
+enable peaks above 177 fC. Peak / net in fC for every event, positive leaving the node:
+
+| Event, node | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|
+| Enable on a bank B node, 0.3 V, first after power-on | -114 / -108 | -177 / -118 | -85 / -71 | +59 / -55 |
+| Change to bank A, 0.75 V, bus A never connected | +133 / +41 | +135 / +49 | +136 / +37 | +150 / +79 |
+| Old node at the change across banks | +3 / +3 | +3 / +3 | +4 / +4 | +3 / +3 |
+| Change within bank A to 0.3 V, bus A at 0.75 V | -111 / -49 | -105 / -50 | -118 / -48 | -119 / -53 |
+| Old node at the change within bank A | +3 / +3 | +3 / +3 | +3 / +3 | +3 / +3 |
+| Change to bank B, 0.75 V, bus B last at 0.3 V | +135 / +43 | +130 / +44 | +140 / +42 | +136 / +48 |
+| Old node at the change back to bank B | +3 / +3 | +3 / +3 | +4 / +4 | +3 / +3 |
+| Disable, node at 0.75 V | +53 / +53 | +36 / +36 | +69 / +69 | +61 / +61 |
+| Enable on the bank B node, 0.3 V, 1 us after a disable | -94 / -94 | -84 / -80 | -106 / -106 | -103 / -103 |
+| Enable on the same node 60 ns after a disable | +72 / -47 | +70 / -32 | -48 / -48 | +41 / -35 |
+
 `doc/datasheet.rst` gives the peak, net and pin excursion of every event before and after.
 
 Every signal switch is an nfet_01v8_lvt alone, a departure from the specification's
@@ -101,12 +131,12 @@ Six planted faults in `signoff/babt.toml`: a Miller capacitor typed a tenth of i
 margin), a replica resistor at a tenth of its length (pair VDS), bit 4 of the trim code handed
 to the core inverted (model against transistors), a sequencer that keeps the old channel
 closed through the dead time and one that reads the fuse word without its synchroniser and
-filter (sequencer bench), and bank B's switch wired to bank A's select (leakage). The core's
-configuration plants a short in the layout, which LVS catches. The closing run caught all six
-and the short. The sequencer faults give 8,420 and 9,672 failures, the Miller capacitor a phase margin of -2.66 deg, the replica a pair VDS of 0.91 kT/q at ss_cold, the trim polarity 11.6 mV against the model, and the bank select 4.53 mV of leakage at ff_hot, which three corners of four catch.
+filter (sequencer bench), and bank B's switch wired to bank A's select in the schematic and the
+bank's layout script (leakage). The core's configuration plants a short in the layout, and the
+mux bank's configuration labels a channel's gate with the next channel's enable; LVS catches
+both. The closing run caught all eight. The sequencer faults give 8,420 and 9,672 failures, the Miller capacitor a phase margin of -6.42 deg, the replica a pair VDS of 1.2 kT/q at ff_hot, the trim polarity 11.5 mV against the model, and the bank select 2.58 mV of leakage at ff_hot.
 
-`signoff/pending`, which CI prints, holds the blocks still to be drawn and the core's mirror,
-which is redrawn with them.
+`signoff/pending`, which CI prints, is empty: every block is drawn and every row is met.
 
 ## Blocks
 
@@ -135,9 +165,9 @@ Two commands set up and run everything on a fresh machine, from the project's ro
   (`bank_b_readN_pad`), the trim code that the fuse word loaded, and each pad release.
 - `make test` is what CI runs: pytest, then `signoff run` whole on each configuration in
   `signoff/` (`babt.toml`, `babt_core.toml`, one for each other drawn block and `babt_top.toml`
-  for the macro) on three quarters of the cores, then `signoff/pending`. On a clean clone of commit 43fe79e with an empty HOME the whole of
-  `.ci/run` took 21 min 13 s on 8 cores (109 CPU minutes), with 346 pytest cases passed and
-  both configurations at SIGNOFF PASS.
+  for the macro) on three quarters of the cores, then `signoff/pending`. On a clean clone of commit fc8b484 with an empty HOME the whole of
+  `.ci/run` took 26 min 23 s on 8 cores (134 CPU minutes), with 351 pytest cases passed and
+  every configuration at SIGNOFF PASS.
 
 Other targets: `make flow` (the sequencer through the stock OpenROAD flow, results in
 `build/flow`), `make yield` (1,000 dies through the model, table in `doc/yield.rst`, run by
@@ -156,8 +186,8 @@ from PyPI. OpenROAD-flow-scripts must be in `$FLOW_HOME` and the SKY130A kit und
 ## Sign-off
 
 `signoff` is the project's sign-off command, and the project needs it. Its last line gives
-the verdict, and only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS, with
-and without `--release`.
+the verdict, and only SIGNOFF PASS is signed off. Every configuration ends SIGNOFF PASS in the
+closing run; `--release` was not rerun after the blocks were drawn.
 
 ## Repository
 
