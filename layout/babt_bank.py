@@ -1,7 +1,7 @@
 from pathlib import Path
 
-from draw import (BANK_BUS, BUS, BUS_PITCH, MET1, MET2, begin, check_wiring, finish, label, metal, pin, rect, riser, short_mos,
-                  snap, taps, track)
+from draw import (BANK_BUS, BUS, BUS_PITCH, MET1, MET2, begin, check_wiring, finish, label, metal, mos, pin, rect,
+                  riser, snap, taps, track)
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "analog/babt_bank.spice"
@@ -20,7 +20,7 @@ def main():
     # SWITCH ROW
     # Both switches and both dummies share one diffusion on inp, each dummy beside its own switch. The lowest
     # level above the row is kept free for the two bank bus pins.
-    row = short_mos(0, 0, ["xna", "xna", "xda", "xdb", "xnb", "xnb"], "inp", "vss", above=["-", "bus_a", "bus_b", "inp"], reach=REACH)
+    row = mos(0, 0, ["xna", "xna", "xda", "xdb", "xnb", "xnb"], "inp", "vss", above=["-", "bus_a", "bus_b", "inp"], reach=REACH)
     left, right = row.box[0] - REACH, row.right + REACH
 
     # BANK BUS PINS

@@ -1,4 +1,3 @@
-import sys
 from pathlib import Path
 
 from draw import (BUS, BUS_PITCH, DEVICES, LANES, MET2, NWELL, PIN_TEXT, WIRE, Bus, begin, check_wiring,

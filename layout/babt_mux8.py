@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from draw import BANK_BUS, MET2, begin, check_wiring, finish, label, pin, short_mos, snap, track
+from draw import BANK_BUS, MET2, begin, check_wiring, finish, label, mos, pin, snap, track
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "analog/babt_mux8.spice"
@@ -24,7 +24,7 @@ def main():
     left, pairs = 1.2, []
     for k in range(CHANNELS // 2):
         even, odd = 2 * k, 2 * k + 1
-        pairs.append(short_mos(left + 2 * k * PITCH, 0, [f"xn{even}", f"xn{odd}"], f"ch{even}", "vss",
+        pairs.append(mos(left + 2 * k * PITCH, 0, [f"xn{even}", f"xn{odd}"], f"ch{even}", "vss",
                                above=["bus", f"ch{even}", f"ch{odd}"], below=[f"en{even}", f"en{odd}"]))
 
     # BANK BUS AND SUBSTRATE

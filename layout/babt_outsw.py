@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from draw import begin, check_wiring, finish, pin, short_mos, snap, split
+from draw import begin, check_wiring, finish, mos, pin, snap, split
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "analog/babt_outsw.spice"
@@ -14,7 +14,7 @@ def main():
     check_wiring(WIRED, "babt_outsw.py")
 
     # SWITCH
-    row = short_mos(0, 0, split("xn")[0], "out", "vss", above=["out", "pad"])
+    row = mos(0, 0, split("xn")[0], "out", "vss", above=["out", "pad"])
 
     # PINS
     bottom = snap(row.below["oe"].box[1] - 0.8)

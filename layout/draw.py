@@ -23,6 +23,7 @@ CUTS = {VIA2: (0.2, 0.2, MET2, MET3, 0.085), VIA3: (0.2, 0.2, MET3, MET4, 0.09)}
 
 # MOS ROWS
 SD = 0.29  # diffusion between two gates, one licon column
+SHORT_SD = 0.35  # the same between gates under 0.27 um long
 BUS, BUS_PITCH = 0.4, 0.7  # met2 buses above and below a row
 WIRE = 0.4  # met3 risers and met4 straps
 HEAD = 2.08  # res_high_po contact head
@@ -255,8 +256,11 @@ def mos(x, y, fingers, start, body, above=(), below=(), reach=0.2):
     above = list(dict.fromkeys([*above, *nets]))  # a name starting with "-" keeps a level free
     below = list(dict.fromkeys([*below, *(net for net, name in zip(gates, fingers) if name)]))
     bottom = snap(y - 0.8 - BUS - (len(below) - 1) * BUS_PITCH)
-    pitch = snap(length + SD)
-    right = snap(x + len(gates) * pitch + SD)
+    # A gate under 0.27 um long gets a poly pad of 0.27 um and an li pad of 0.33 um at its contact, which at the
+    # usual 0.29 um between gates come too close to a neighbour's for poly.2 and li.3.
+    sd = SHORT_SD if length < 0.27 and len(gates) > 1 else SD
+    pitch = snap(length + sd)
+    right = snap(x + len(gates) * pitch + sd)
     pmos = model.startswith("p")
 
     rect(DIFF, x, y, right, y + width)
@@ -268,7 +272,7 @@ def mos(x, y, fingers, start, body, above=(), below=(), reach=0.2):
     # A dummy's gate is tied in met1 to the diffusion on its outer side, so that it needs no bus.
     bottoms = [snap(y - 0.8 - BUS - n * BUS_PITCH) for n in range(len(below))]
     for n, net in enumerate(gates):
-        left = snap(x + SD + n * pitch)
+        left = snap(x + sd + n * pitch)
         middle = left + length / 2
         rect(POLY, left, y - 0.485, left + length, y + width + 0.13)
         if length < 0.27:
@@ -285,12 +289,12 @@ def mos(x, y, fingers, start, body, above=(), below=(), reach=0.2):
         bus = bottoms[below.index(net)]
         rect(MET1, middle - 0.13, bus + 0.04, middle + 0.13, y - 0.175)
         via1(middle, bus + BUS / 2)
-    rect(NPC, x + SD + length / 2 - 0.185, y - 0.505, right - SD - length / 2 + 0.185, y - 0.135)
+    rect(NPC, x + sd + length / 2 - 0.185, y - 0.505, right - sd - length / 2 + 0.185, y - 0.135)
 
     # source and drain columns
     bottom_above = [snap(y + width + 0.4 + n * BUS_PITCH) for n in range(len(above) + 1)]
     for n, net in enumerate(nets):
-        middle = snap(x + SD / 2 + n * pitch)
+        middle = snap(x + sd / 2 + n * pitch)
         contacts(middle, y, y + width)
         bus = bottom_above[above.index(net)]
         rect(MET1, middle - 0.13, y, middle + 0.13, bus + 0.36)
@@ -453,20 +457,3 @@ def pin(name, x, edge, bus, width=WIRE):
     stub = metal(MET3, bus.net, x - width / 2, low, x + width / 2, high)
     label(name, stub, PIN_TEXT)
     return stub
-
-
-# SHORT GATES
-# Fingers under 0.27 um long get a poly pad of 0.27 um and an li pad of 0.33 um at their gate contacts, which
-# at the usual 0.29 um of diffusion between gates are too close for poly.2 and li.3. Such rows are drawn with
-# 0.35 um there instead. mos reads SD when it is called, so the wider value holds for that one call.
-SHORT_SD = 0.35
-
-
-def short_mos(*args, **kwargs):
-    """mos for fingers under 0.27 um long"""
-    global SD
-    usual, SD = SD, SHORT_SD
-    try:
-        return mos(*args, **kwargs)
-    finally:
-        SD = usual
