@@ -259,7 +259,7 @@ Short gates too close in a row
 The first channel switch rows drew their 0.15 um fingers at the usual 0.29 um of diffusion
 between gates. The gate contacts' poly and li pads of two neighbours were then closer than
 poly.2 and li.3 allow. Rows of fingers under 0.27 um long now keep 0.35 um between gates
-(``short_mos`` in ``layout/draw.py``), and the shifter draws its 0.15 um nfets one finger a row.
+(``mos`` in ``layout/draw.py`` chooses the wider gap for them), and the shifter draws its 0.15 um nfets one finger a row.
 
 Drawn shifter stalled the trim bench's Newton steps
 ---------------------------------------------------
