@@ -1,4 +1,4 @@
-BABT start-up, enable out of power-down to the pad within 1 mV of its final value
+BABT start-up, enable out of a settled power-down to the pad within 1 mV of its final value
 .include babt_bench.spice
 .include babt_seq.spice
 

@@ -66,19 +66,21 @@ Peak charge, worst event           <= 500 fC    135 fC      177 fC      140 fC  
 Model against transistors          <= 1 mV      0.015 mV    0.015 mV    0.026 mV    0.021 mV
 =================================  ===========  ==========  ==========  ==========  ==========
 
-Each figure is the worst over the row's inputs and loads at that corner. Function counts eight
-channel reads on bank A and two pad releases of the whole circuit under the sequencer. The
-same run reads eight channels on bank B, entered from and left to bank A, after the trim code
-has come in through the fuse word, and a bank B read counts only while the trim bits hold the
-fused code with trim_valid high. The power-off row counts twelve checks of the power-off bench
-(see Power-down and power-off below). The phase margin at 1.62 V is a project row at ff_hot,
-the crossing where the least margin was found. The pair VDS row guards the bootstrap and is
-read in thermal voltages at each corner's temperature. Leakage and charge are project rows of
-the sixteen-channel bus (see Leakage and charge). The last row compares the model of offset
-against code with the transistors (see Model). The stretch noise row holds the total, which
-includes the 10 kohm source's own thermal noise (40.8 uV at tt). The buffer's figure is the
-same .noise run with that resistor made noiseless. The noise is an estimate from .noise,
-because ngspice's devices are silent in transient.
+Each figure is the worst over the row's inputs and loads at that corner. Start-up is timed from
+an enable out of a settled power-down, because the bench starts from the power-down's operating
+point with the supplies already up. Function counts eight channel reads on bank A and two pad
+releases of the whole circuit under the sequencer. The same run reads eight channels on bank B,
+entered from and left to bank A, after the trim code has come in through the fuse word, and a
+bank B read counts only while the trim bits hold the fused code with trim_valid high. The
+power-off row counts twelve checks of the power-off bench (see Power-down and power-off below).
+The phase margin at 1.62 V is a project row at ff_hot, the crossing where the least margin was
+found. The pair VDS row guards the bootstrap and is read in thermal voltages at each corner's
+temperature. Leakage and charge are project rows of the sixteen-channel bus (see Leakage and
+charge). The last row compares the model of offset against code with the transistors (see
+Model). The stretch noise row holds the total, which includes the 10 kohm source's own thermal
+noise (40.8 uV at tt). The buffer's figure is the same .noise run with that resistor made
+noiseless. The noise is an estimate from .noise, because ngspice's devices are silent in
+transient.
 
 The bank buses are drawn now. Each runs along its mux row and straight into the bank switch,
 with about 12 fF of wire (9 fF in the row and 3 fF in the bank switch) where the schematics
@@ -167,13 +169,15 @@ three clocks and fuse words that change while fuse_valid is high. No output is u
 reset. The same design drives the transistor circuit through d_cosim in the function,
 settling, start-up, supply, power-off and charge benches.
 
-The buffer reaches 1 mV of its final value 0.88 to 1.44 us after en is taken (start-up row,
-0.3 V channel, the slowest case), so ``ready`` at 5 us leaves a margin of more than three. The
-soft power-up made start-up slower (0.24 to 0.42 us before), because vbp now falls from VDD on
-the 10 uA sink. A channel switch settles within 181 ns at worst, well inside the first
-read after the dead time. The ready count runs on from power-up through channel switches, so ``ready`` falls only
-for the dead time of a switch and rises again as the new channel closes. The tester therefore
-waits out the settling time itself after each switch.
+The buffer reaches 1 mV of its final value 0.96 to 1.53 us after en is taken from a settled
+power-down (start-up row, 0.3 V channel, the slowest case). The first enable soon after
+power-on is slower, because the tail and the replica float in power-down with charge left by
+the supply ramp. It still settles before ``ready``. The soft power-up made start-up slower
+(0.24 to 0.42 us before), because vbp now falls from VDD on the 10 uA sink. A channel switch
+settles within 212 ns at worst, well inside the first read after the dead time. The ready count
+runs on from power-up through channel switches, so ``ready`` falls only for the dead time of a
+switch and rises again as the new channel closes. The tester therefore waits out the settling
+time itself after each switch.
 
 The sequencer goes through the kit's stock OpenROAD flow on sky130hd by ``flow/run.sh``
 (``make flow``), which is also the ``flow`` bench. The routed block is timed again one
@@ -425,7 +429,8 @@ vbp within 5 mV, soft power-up                         889 ns      967 ns      7
 The peak used to come a few nanoseconds after pd fell, while vbp was still near 0 V. It now
 comes as the bias settles, and the charge in the first microsecond is below that of the active
 current, because the current ramps up. vbp takes longer to settle, since it falls from VDD on
-the 10 uA sink, but the tester waits for ready at 5 us and start-up stays within 1.44 us.
+the 10 uA sink, but the tester waits for ready at 5 us and start-up from a settled power-down
+stays within 1.53 us.
 
 Trim procedure
 --------------

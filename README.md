@@ -56,7 +56,7 @@ simulates its whole extraction (below). The mismatch rows use 20 fixed seeds a c
 | Function on bank A, typical corner | 10 of 10 | 10 |  |  |  | extracted layout | met |
 | Function on bank A, every corner | 10 of 10 | 10 | 10 | 10 | 10 | extracted layout | met |
 | Reads on bank B with the fused trim code | 8 of 8 | 8 | 8 | 8 | 8 | extracted layout | met |
-| Start-up out of power-down, 0.3 V channel | <= 5 us | 1.154 us | 1.205 us | 0.956 us | 1.529 us | extracted layout | met |
+| Start-up from a settled power-down, 0.3 V channel | <= 5 us | 1.154 us | 1.205 us | 0.956 us | 1.529 us | extracted layout | met |
 | Power-off behaviour (project row) | 12 of 12 | 12 | 12 | 12 | 12 | extracted layout | met |
 | Phase margin at 1.62 V, 15 pF (project row) | >= 55 deg |  |  | 58.4 deg |  | extracted layout | met (ff_hot row) |
 | Sequencer bench failures | 0 | 0 |  |  |  | RTL | met |
