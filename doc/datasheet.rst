@@ -430,7 +430,7 @@ The peak used to come a few nanoseconds after pd fell, while vbp was still near 
 comes as the bias settles, and the charge in the first microsecond is below that of the active
 current, because the current ramps up. vbp takes longer to settle, since it falls from VDD on
 the 10 uA sink, but the tester waits for ready at 5 us and start-up from a settled power-down
-stays within 1.53 us.
+stays within 1.53 us (start-up row under Characteristics).
 
 Trim procedure
 --------------
