@@ -12,12 +12,13 @@ at every corner, and the bootstrapped cascodes keep their headroom down to 0.3 V
 residual offset is removed by a five-bit current DAC in the buffer's mirror, trimmed once on
 the tester and then read from the die's fuses.
 
-Every figure in this datasheet comes from the clean-clone CI run at commit fc8b484
-(``signoff run`` on each configuration in ``signoff/``) unless another run is named. In
+Every figure in this datasheet comes from the clean-clone CI run at commit fc8b484 (``signoff
+run`` on each configuration in ``signoff/``) unless another run is named. In
 ``signoff/babt.toml`` every block (core, bias, both mux banks, bank switch, output switch and
 the 26 shifters) and the benches' kit logic cells are simulated from their extracted layouts.
 The wires that join the blocks in the macro are left out there, and the macro's own
-configuration simulates them (see Layout).
+configuration simulates them (see Layout). Every extraction carries wire capacitance only, not
+wire resistance.
 
 Operating conditions
 --------------------

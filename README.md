@@ -41,7 +41,8 @@ ss_cold, ff_hot and fs_hot. Every row was met. In `signoff/babt.toml` every bloc
 both mux banks, bank switch, output switch and the 26 level shifters) and the benches' kit logic
 cells are simulated from their extracted layouts, so the source column reads "extracted layout".
 The wires that join the blocks in the macro are not in those runs; the macro's own configuration
-simulates its whole extraction (below). The mismatch rows use 20 fixed seeds a corner.
+simulates its whole extraction (below). Every extraction carries wire capacitance only, not wire
+resistance. The mismatch rows use 20 fixed seeds a corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
